@@ -1,0 +1,24 @@
+* StrongARM delay at one input difference
+.param vdd=1.8 vid=0.001 vicm_frac=0.5
+.param period=4n edge=50p
+
+Xdut inp inn clk outp outn vdd vss strongarm
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+Vinp inp 0 {vdd*vicm_frac + vid/2}
+Vinn inn 0 {vdd*vicm_frac - vid/2}
+Cloadp outp 0 10f
+Cloadn outn 0 10f
+
+* winner and loser outputs for this sign of vid
+.param sel={vid > 0 ? 1 : 0}
+Bwin win 0 v = sel * v(outp) + (1 - sel) * v(outn)
+Blose lose 0 v = (1 - sel) * v(outp) + sel * v(outn)
+
+.tran 2p {3*period}
+* the first cycle is discarded; the second rising clock edge starts at 1.5 periods
+.meas tran tclk when v(clk)={vdd/2} rise=2
+.meas tran twin when v(win)={vdd/2} rise=last from={1.5*period} to={2*period}
+.meas tran td_ns param='(twin - tclk) * 1e9'
+.end

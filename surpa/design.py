@@ -1,0 +1,57 @@
+"""Design files: the sizes of a block on one kit."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEVICE_KEYS = {"w_um", "l_um", "fingers", "dummies"}
+STRONGARM_DEVICES = ("input", "tail", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p")
+EVEN_FINGERS = ("input", "tail", "latch_n", "latch_p")
+
+
+class DesignError(ValueError):
+    """A design file that can't be built."""
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um: float
+    l_um: float
+    fingers: int
+    dummies: int = 0
+
+
+def load(path):
+    """Read a design file and return its kit name and a dict of cells, each a dict of Device."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from error
+    if "kit" not in data:
+        raise DesignError(f"{path}: no kit named")
+    cells = {}
+    for name, table in data.items():
+        if name == "kit":
+            continue
+        cells[name] = _strongarm(path, name, table)
+    return data["kit"], cells
+
+
+def _strongarm(path, name, table):
+    missing = [device for device in STRONGARM_DEVICES if device not in table]
+    unknown = [key for key in table if key not in STRONGARM_DEVICES]
+    if missing or unknown:
+        raise DesignError(f"{path} [{name}]: missing {missing}, unknown {unknown}")
+    devices = {}
+    for device, values in table.items():
+        extra = set(values) - DEVICE_KEYS
+        if extra or not {"w_um", "l_um", "fingers"} <= set(values):
+            raise DesignError(f"{path} [{name}].{device}: needs w_um, l_um and fingers, got {sorted(values)}")
+        entry = Device(float(values["w_um"]), float(values["l_um"]), int(values["fingers"]), int(values.get("dummies", 0)))
+        if entry.fingers < 1 or entry.w_um <= 0 or entry.l_um <= 0:
+            raise DesignError(f"{path} [{name}].{device}: sizes must be positive")
+        if device in EVEN_FINGERS and entry.fingers % 2:
+            raise DesignError(f"{path} [{name}].{device}: needs an even finger count, got {entry.fingers}")
+        devices[device] = entry
+    return devices
