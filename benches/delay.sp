@@ -17,8 +17,22 @@ Bwin win 0 v = sel * v(outp) + (1 - sel) * v(outn)
 Blose lose 0 v = (1 - sel) * v(outp) + sel * v(outn)
 
 .tran 2p {3*period}
-* the first cycle is discarded; the second rising clock edge starts at 1.5 periods
+
+* time the second cycle; the first rising clock edge is discarded
 .meas tran tclk when v(clk)={vdd/2} rise=2
 .meas tran twin when v(win)={vdd/2} rise=last from={1.5*period} to={2*period}
 .meas tran td_ns param='(twin - tclk) * 1e9'
+
+* peak of the losing output in the same evaluation half-period
+.meas tran loser_peak max v(lose) from={1.5*period} to={2*period}
+
+.control
+set num_threads=1
+set filetype=binary
+run
+write delay.raw v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd) i(vclk)
+* quit here, because batch mode would otherwise rerun the transient and the
+* rerun fails the param measure
+quit
+.endc
 .end

@@ -18,6 +18,8 @@ class Component:
     cell: kdb.Cell
     spice: str
     ports: dict = field(default_factory=dict)
+    owner: kdb.Layout = None
+    geometry: dict = field(default_factory=dict)
 
     @property
     def bbox(self):

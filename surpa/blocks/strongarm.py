@@ -1,12 +1,263 @@
 """StrongARM latch comparator."""
 
+import klayout.db as kdb
+
 from surpa import templates
-from surpa.component import Component
+from surpa.component import Component, Port
+from surpa.primitives.cross import cross_coupled_pair
+from surpa.primitives.pair import interdigitated_pair
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
+RING_MARGIN = 300
+OUTER_MARGIN = 510
+TAIL_TRUNK = 900
 
 
 def netlist(kit, devices, name="strongarm", design_file=""):
     """SPICE subcircuit of the comparator, written from its template alone."""
     values = {device: vars(entry) for device, entry in devices.items()}
     return templates.render("strongarm", name=name, nfet=kit.NFET, pfet=kit.PFET, design_file=design_file, **values)
+
+
+def layout(kit, devices, name="strongarm"):
+    """Layout of the comparator as two mirror halves about x = 0.
+
+    From the bottom: the clocked tail, the input pair in its own guard ring, the nMOS latch
+    with the output inverters' nMOS at the ends, and in an n-well the pMOS latch, the reset
+    switches and the inverters' pMOS, under an n+ tap strip. One p+ ring closes the block.
+    Clock runs up the axis on Metal3, the tail on two Metal3 trunks beside it, and p and q
+    on Metal3 trunks at the sides.
+    """
+    _check_devices(name, devices)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    draw = kit.Drawing(top)
+    rule = kit.rule
+    tail, pair_size = devices["tail"], devices["input"]
+    latch_n, latch_p = devices["latch_n"], devices["latch_p"]
+    reset, inverter_n, inverter_p = devices["reset"], devices["inverter_n"], devices["inverter_p"]
+
+    # tail device M7, centred, clock bar above it, tail bar above that
+    m7 = kit.mos_row(draw, "n", tail.w_um, tail.l_um, tail.fingers, -kit.row_width(tail.l_um, tail.fingers) // 2, 0)
+    m7_height = m7.y1
+    clk_bar = kit.gate_bar(draw, m7, 0, tail.fingers - 1, "top", contacts=[0], metal=[0])
+    draw.via1(0, clk_bar)
+    draw.via2(0, clk_bar)
+    tail_bar = clk_bar + 500
+    tail_drains = m7.columns[1::2]
+    for x in tail_drains:
+        draw.rect("met1", x - kit.STRAP // 2, m7.strap[1], x + kit.STRAP // 2, tail_bar)
+        draw.via1(x, tail_bar, horizontal=False)
+    draw.rect("met2", -TAIL_TRUNK - 185, tail_bar - 150, TAIL_TRUNK + 185, tail_bar + 150)
+    for x in (-TAIL_TRUNK, TAIL_TRUNK):
+        draw.via2(x, tail_bar)
+
+    # input pair in its own ring
+    pair = interdigitated_pair(kit, ly, f"{name}_input_pair", pair_size.w_um, pair_size.l_um, pair_size.fingers,
+                               pair_size.dummies, "n")
+    pair_box = pair.cell.bbox()
+    ring_bottom = tail_bar + 150 + 300
+    ring_width = kit.CONTACT + 2 * rule("licon.7")
+    pair_y = _grid(ring_bottom + ring_width + RING_MARGIN - pair_box.bottom)
+    top.insert(kdb.CellInstArray(pair.cell.cell_index(), kdb.Trans(0, pair_y)))
+    inner = pair_box.moved(0, pair_y).enlarged(RING_MARGIN, RING_MARGIN)
+    pair_ring = kit.ring(draw, inner, "p")
+    geometry = pair.geometry
+    for port in pair.ports["b"]:
+        box = port.box.moved(0, pair_y)
+        if box.left < 0:
+            draw.rect("li", inner.left - 10, box.bottom, box.right, box.top)
+        else:
+            draw.rect("li", box.left, box.bottom, inner.right + 10, box.top)
+    pair_middle = pair_y + geometry["middle"]
+    for x in (-TAIL_TRUNK, TAIL_TRUNK):
+        draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - 165, x + kit.M3_TRACK // 2, pair_middle + 165)
+        draw.via2(x, pair_middle)
+
+    # nMOS latch: crossover below it, sources to the p and q trunks
+    inner_drain = max(_drain_x(kit, latch_n), _drain_x(kit, latch_p))
+    latch_nmos = cross_coupled_pair(kit, ly, f"{name}_latch_n", latch_n.w_um, latch_n.l_um, latch_n.fingers, "n",
+                                    crossovers=(("bottom", "a"),), split=True, drain_x=inner_drain)
+    n_box = latch_nmos.cell.bbox()
+    n_y = _grid(pair_ring.top + 300 - n_box.bottom)
+    top.insert(kdb.CellInstArray(latch_nmos.cell.cell_index(), kdb.Trans(0, n_y)))
+    n_height = kit.nm(latch_n.w_um)
+    trunk = geometry["trunk"]
+    n_middle = n_y + latch_nmos.geometry["middle"]
+    for port, x in (("sa", -trunk), ("sb", trunk)):
+        box = latch_nmos.ports[port].box.moved(0, n_y)
+        draw.rect("met2", min(box.left, x - 185), box.bottom, max(box.right, x + 185), box.top)
+        draw.via2(x, n_middle)
+
+    # middle region between the latches: xp and xq buses, then the p and q stubs
+    bus = n_y + n_height + 800
+    stub = bus + 460
+    p_y = stub + 800
+    p_height = kit.nm(latch_p.w_um)
+
+    # pMOS latch: crossover above it, sources to the tap strip
+    latch_pmos = cross_coupled_pair(kit, ly, f"{name}_latch_p", latch_p.w_um, latch_p.l_um, latch_p.fingers, "p",
+                                    crossovers=(("top", "b"),), split=False, drain_x=inner_drain)
+    top.insert(kdb.CellInstArray(latch_pmos.cell.cell_index(), kdb.Trans(0, p_y)))
+    p_box = latch_pmos.cell.bbox().moved(0, p_y)
+    for x in (-inner_drain, inner_drain):
+        draw.rect("met1", x - kit.STRAP // 2, n_y + n_height // 2, x + kit.STRAP // 2, p_y + p_height // 2)
+        draw.via1(x, bus)
+
+    # p and q trunks from the pair up to the stubs
+    for x in (-trunk, trunk):
+        draw.rect("met3", x - kit.M3_TRACK // 2, pair_y + geometry["far"], x + kit.M3_TRACK // 2, stub + 165)
+        draw.via2(x, stub)
+
+    # reset switches S1 and S3 share a source; S3 sits next to the latch
+    p_rows = latch_pmos.geometry["rows"]
+    reset_width = kit.row_width(reset.l_um, 2)
+    reset_right = p_rows["a"].x0 - rule("difftap.3")
+    reset_left = reset_right - reset_width
+    clk_track = p_y + p_height + kit.GATE_GAP + kit.BAR // 2 + 500 + 460 + 460
+    tap_bottom = clk_track + 160 + 300
+    inverter_width = kit.row_width(inverter_p.l_um, 1)
+    inverter_left = reset_left - rule("difftap.3") - inverter_width
+    halves = []
+    for sign in (-1, 1):
+        x0 = reset_left if sign < 0 else -reset_right
+        row = kit.mos_row(draw, "p", reset.w_um, reset.l_um, 2, x0, p_y)
+        outer, source, drain = (row.columns if sign < 0 else row.columns[::-1])
+        # outer column: p or q, down to its stub; drain: xp or xq, down to its bus
+        draw.rect("met1", outer - kit.STRAP // 2, stub, outer + kit.STRAP // 2, row.strap[1])
+        draw.via1(outer, stub)
+        draw.rect("met1", drain - kit.STRAP // 2, bus, drain + kit.STRAP // 2, row.strap[1])
+        draw.via1(drain, bus)
+        draw.rect("met1", source - kit.STRAP // 2, row.strap[0], source + kit.STRAP // 2, tap_bottom + 100)
+        # both gates on the clock, contacted over the outer column
+        kit.gate_bar(draw, row, 0, 1, "top", contacts=[outer], metal=[outer])
+        bar = row.y1 + kit.GATE_GAP + kit.BAR // 2
+        draw.rect("met1", outer - kit.STRAP // 2, bar, outer + kit.STRAP // 2, clk_track)
+        draw.via1(outer, clk_track)
+        # p or q stub from the trunk to the outer column
+        x_trunk = sign * trunk
+        draw.rect("met2", min(outer, x_trunk) - 185, stub - kit.TRACK // 2, max(outer, x_trunk) + 185, stub + kit.TRACK // 2)
+        halves.append((sign, outer, drain))
+
+    # clock track over the pMOS row, fed from the axis trunk
+    x_clk = max(abs(outer) for _, outer, _ in halves) + 185
+    draw.rect("met2", -x_clk, clk_track - kit.TRACK // 2, x_clk, clk_track + kit.TRACK // 2)
+    draw.via2(0, clk_track)
+    draw.rect("met3", -kit.M3_TRACK // 2, clk_bar - 165, kit.M3_TRACK // 2, clk_track + 165)
+
+    # pMOS latch sources up to the tap strip through their outer columns
+    for net in "ab":
+        row = p_rows[net]
+        column = row.columns[0] if net == "a" else row.columns[-1]
+        draw.rect("met1", column - kit.STRAP // 2, row.strap[0] + p_y, column + kit.STRAP // 2, tap_bottom + 100)
+
+    # output inverters: nMOS in the latch row, pMOS in the well, gates joined by poly
+    outputs = {}
+    for sign, port in ((-1, "outp"), (1, "outn")):
+        x0 = inverter_left if sign < 0 else -inverter_left - inverter_width
+        n_row = kit.mos_row(draw, "n", inverter_n.w_um, inverter_n.l_um, 1, x0, n_y)
+        p_row = kit.mos_row(draw, "p", inverter_p.w_um, inverter_p.l_um, 1, x0, p_y)
+        outer, drain = (n_row.columns if sign < 0 else n_row.columns[::-1])
+        gate = n_row.gates[0]
+        half = n_row.length // 2
+        draw.rect("poly", gate - half, n_row.y1, gate + half, p_row.y0)
+        post = gate + sign * 300
+        draw.centred("poly", gate, bus, kit.CONTACT + 2 * rule("licon.8a"), kit.CONTACT + 2 * rule("licon.8"))
+        draw.centred("licon", gate, bus, kit.CONTACT, kit.CONTACT)
+        draw.centred("npc", gate, bus, kit.CONTACT + 2 * rule("licon.15"), kit.CONTACT + 2 * rule("licon.15"))
+        draw.rect("li", min(gate, post) - 175, bus - kit.CONTACT // 2, max(gate, post) + 175, bus + kit.CONTACT // 2)
+        draw.mcon(post, bus)
+        draw.via1(post, bus)
+        outputs[port] = draw.rect("met1", drain - kit.STRAP // 2, n_row.strap[0], drain + kit.STRAP // 2, p_row.strap[1])
+        # sources: nMOS to the outer ring at mid-row, pMOS up to the tap strip
+        draw.rect("met1", outer - kit.STRAP // 2, p_row.strap[0], outer + kit.STRAP // 2, tap_bottom + 100)
+        draw.rect("met2", min(post, sign * inner_drain) - 185, bus - kit.TRACK // 2, max(post, sign * inner_drain) + 185,
+                  bus + kit.TRACK // 2)
+        outputs[port + "_source"] = (outer, n_row)
+
+    # one p+ implant over the whole pMOS row, whose devices sit closer than the implant spacing
+    enclosure = rule("nsd.5a")
+    tallest = max(p_height, kit.nm(reset.w_um), kit.nm(inverter_p.w_um))
+    draw.rect("psdm", inverter_left - enclosure, p_y - enclosure, -inverter_left + enclosure, p_y + tallest + enclosure)
+
+    # n-well over the pMOS rows and the tap strip
+    tap_height = kit.CONTACT + 2 * rule("licon.7")
+    tap_left = inverter_left
+    tap_box = kdb.Box(tap_left, tap_bottom, -tap_left, tap_bottom + tap_height)
+    _tap_strip(kit, draw, tap_box)
+    well = rule("difftap.8")
+    draw.rect("nwell", tap_left - well, p_y - well, -tap_left + well, tap_box.top + rule("difftap.10"))
+
+    # outer ring around everything, vss on it
+    content = top.bbox()
+    content_inner = kdb.Box(_grid(content.left - OUTER_MARGIN), m7.y0 - 600, _grid(content.right + OUTER_MARGIN),
+                            _grid(content.top + OUTER_MARGIN))
+    outer_ring = kit.ring(draw, content_inner, "p")
+    for x in m7.columns[0::2]:
+        draw.rect("met1", x - kit.STRAP // 2, content_inner.bottom - 10, x + kit.STRAP // 2, m7.strap[1])
+    for port in ("outp", "outn"):
+        column, n_row = outputs[port + "_source"]
+        y = _grid((n_row.y0 + n_row.y1) // 2)
+        if column < 0:
+            draw.rect("met1", content_inner.left - 10, y - 150, column, y + 150)
+        else:
+            draw.rect("met1", column, y - 150, content_inner.right + 10, y + 150)
+    y = _grid((inner.bottom + inner.top) // 2)
+    draw.rect("met1", content_inner.left - 10, y - 150, pair_ring.left + 10, y + 150)
+    draw.rect("met1", pair_ring.right - 10, y - 150, content_inner.right + 10, y + 150)
+
+    # inputs leave the pair ring to the sides
+    for track, x_end in ((geometry["gate_near"], content_inner.left + 200), (geometry["gate_far"], content_inner.right - 200)):
+        y = pair_y + track
+        draw.rect("met2", min(x_end, 0), y - kit.TRACK // 2, max(x_end, 0), y + kit.TRACK // 2)
+
+    # port labels on metal in the top cell
+    ports = {}
+    labels = {
+        "inp": ("met2", kdb.Box(content_inner.left + 200, pair_y + geometry["gate_near"] - 100, content_inner.left + 400, pair_y + geometry["gate_near"] + 100)),
+        "inn": ("met2", kdb.Box(content_inner.right - 400, pair_y + geometry["gate_far"] - 100, content_inner.right - 200, pair_y + geometry["gate_far"] + 100)),
+        "clk": ("met3", kdb.Box(-150, pair_ring.top + 100, 150, pair_ring.top + 400)),
+        "outp": ("met1", kdb.Box(outputs["outp"].left, bus + 400, outputs["outp"].right, bus + 600)),
+        "outn": ("met1", kdb.Box(outputs["outn"].left, bus + 400, outputs["outn"].right, bus + 600)),
+        "vdd": ("met1", kdb.Box(-200, tap_box.bottom + 100, 200, tap_box.top - 100)),
+        "vss": ("met1", kdb.Box(-200, outer_ring.bottom + 100, 200, outer_ring.bottom + 300)),
+    }
+    for port, (layer, box) in labels.items():
+        draw.pin(layer, port, box)
+        ports[port] = Port(port, layer, box)
+    return Component(name, top, netlist(kit, devices, name), ports, owner=ly)
+
+
+def _grid(value):
+    """Round a coordinate up to the 10 nm grid, so that halves stay on the kit's 5 nm grid."""
+    return -(-value // 10) * 10
+
+
+def _check_devices(name, devices):
+    for device in ("reset", "inverter_n", "inverter_p"):
+        if devices[device].fingers != 1:
+            raise ValueError(f"{name}: the layout draws {device} with one finger, got {devices[device].fingers}")
+    if devices["tail"].fingers % 4:
+        raise ValueError(f"{name}: the layout puts the clock contact on the axis, so tail fingers must be a multiple of 4")
+    if devices["inverter_n"].l_um != devices["inverter_p"].l_um:
+        raise ValueError(f"{name}: the inverters' gates are joined in poly, so their lengths must be equal")
+
+
+def _drain_x(kit, device):
+    pitch = kit.nm(device.l_um) + kit.SD_INNER
+    return max(pitch + 285, 650)
+
+
+def _tap_strip(kit, draw, box):
+    """An n+ tap strip with contacts, li and Metal1 along its length."""
+    draw.rect("tap", box.left, box.bottom, box.right, box.top)
+    enclosure = kit.rule("nsd.5a")
+    draw.rect("nsdm", box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
+    draw.rect("li", box.left, box.bottom, box.right, box.top)
+    draw.rect("met1", box.left, box.bottom, box.right, box.top)
+    y = (box.bottom + box.top) // 2
+    for x in range(box.left + 200, box.right - 200 - kit.CONTACT + 1, kit.CONTACT_PITCH):
+        draw.centred("licon", x + kit.CONTACT // 2, y, kit.CONTACT, kit.CONTACT)
+    for x in range(box.left + 200, box.right - 200 - kit.rule("ct.1") + 1, kit.MCON_PITCH):
+        draw.centred("mcon", x + kit.rule("ct.1") // 2, y, kit.rule("ct.1"), kit.rule("ct.1"))

@@ -1,5 +1,355 @@
 """SKY130 layers, rules and MOS drawing."""
 
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
 NAME = "sky130"
+TECHNOLOGY = "sky130A"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+VDD = 1.8
+
+# layer map (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "li.label": (67, 5),
+    "met1.label": (68, 5),
+    "met2.label": (69, 5),
+    "met3.label": (70, 5),
+    "met1.pin": (68, 16),
+    "met2.pin": (69, 16),
+    "met3.pin": (70, 16),
+}
+
+# design rules in um, by the kit's rule names
+RULES = {
+    "poly.1a": 0.150,     # poly width
+    "poly.2": 0.210,      # poly spacing
+    "poly.4": 0.075,      # poly spacing to diffusion
+    "poly.7": 0.250,      # diffusion extension past a gate
+    "poly.8": 0.130,      # poly extension past diffusion
+    "difftap.2": 0.420,   # transistor width
+    "difftap.3": 0.270,   # diffusion and tap spacing
+    "difftap.8": 0.180,   # n-well enclosure of p+ diffusion
+    "difftap.9": 0.340,   # n-well spacing to n+ diffusion
+    "difftap.10": 0.180,  # n-well enclosure of n+ tap
+    "nwell.1": 0.840,     # n-well width
+    "licon.1": 0.170,     # contact size
+    "licon.2": 0.170,     # contact spacing
+    "licon.5a": 0.040,    # diffusion enclosure of contact
+    "licon.5c": 0.060,    # diffusion enclosure of contact, one direction
+    "licon.7": 0.120,     # tap enclosure of contact, one direction
+    "licon.8": 0.050,     # poly enclosure of contact
+    "licon.8a": 0.080,    # poly enclosure of contact, one direction
+    "licon.9": 0.235,     # poly contact spacing to p+ diffusion (with psdm.5a)
+    "licon.11": 0.055,    # diffusion contact spacing to gate
+    "licon.14": 0.190,    # poly contact spacing to diffusion
+    "licon.15": 0.100,    # npc enclosure of poly contact
+    "npc.1": 0.270,       # npc width
+    "li.1": 0.170,        # local interconnect width
+    "li.3": 0.170,        # local interconnect spacing
+    "li.5": 0.080,        # local interconnect enclosure of contact, one direction
+    "li.6": 0.0561,       # local interconnect area, um2
+    "ct.1": 0.170,        # mcon size
+    "ct.2": 0.190,        # mcon spacing
+    "m1.1": 0.140,        # metal1 width
+    "m1.2": 0.140,        # metal1 spacing
+    "m1.4": 0.030,        # metal1 enclosure of mcon
+    "m1.5": 0.060,        # metal1 enclosure of mcon, one direction
+    "m1.6": 0.083,        # metal1 area, um2
+    "via.1a": 0.150,      # via1 size
+    "via.2": 0.170,       # via1 spacing
+    "via.4a": 0.055,      # metal1 enclosure of via1
+    "via.5a": 0.085,      # metal1 enclosure of via1, one direction
+    "m2.1": 0.140,        # metal2 width
+    "m2.2": 0.140,        # metal2 spacing
+    "m2.4": 0.055,        # metal2 enclosure of via1
+    "m2.5": 0.085,        # metal2 enclosure of via1, one direction
+    "m2.6": 0.0676,       # metal2 area, um2
+    "via2.1a": 0.200,     # via2 size
+    "via2.2": 0.200,      # via2 spacing
+    "via2.4": 0.040,      # metal2 enclosure of via2
+    "via2.5": 0.085,      # metal2 enclosure of via2, one direction
+    "m3.1": 0.300,        # metal3 width
+    "m3.2": 0.300,        # metal3 spacing
+    "m3.4": 0.065,        # metal3 enclosure of via2
+    "m3.6": 0.240,        # metal3 area, um2
+    "nsdm.1": 0.380,      # implant spacing
+    "nsdm.2": 0.380,      # implant width
+    "nsd.5a": 0.125,      # implant enclosure of diffusion
+    "nsd.10b": 0.07011,   # tap area, um2
+}
+
+
+def nm(value_um):
+    """Round a length in um to the 5 nm grid, in database units of 1 nm."""
+    return int(round(value_um * 200)) * 5
+
+
+def rule(name):
+    """A length rule in database units."""
+    return nm(RULES[name])
+
+
+# derived pitches in nm
+GRID = 5
+CONTACT = rule("licon.1")
+CONTACT_PITCH = rule("licon.1") + rule("licon.2")
+MCON_PITCH = rule("ct.1") + rule("ct.2")
+SD_INNER = 2 * rule("licon.11") + CONTACT                 # diffusion between two gates
+SD_END = rule("licon.11") + CONTACT + 65                  # diffusion past the outer gates
+STRAP = 260                                                # metal1 strap over a contact column
+GATE_GAP = 200                                             # diffusion edge to poly bar
+BAR = CONTACT + 2 * rule("licon.8")                        # poly bar height
+TRACK = 320                                                # metal2 track width, as tall as a via1 pad
+M3_TRACK = 300                                             # metal3 trunk width
+
+assert SD_END >= rule("poly.7")
+assert GATE_GAP + rule("licon.8") >= rule("licon.9")
+assert STRAP >= rule("via.1a") + 2 * rule("via.4a")
+
+
+class Drawing:
+    """Rectangles, vias and labels on one cell, in database units."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.layout = cell.layout()
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        if any(value % GRID for value in (x1, y1, x2, y2)):
+            raise ValueError(f"{layer} rectangle ({x1}, {y1}, {x2}, {y2}) nm is off the {GRID} nm grid")
+        box = kdb.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index[layer]).insert(box)
+        return box
+
+    def centred(self, layer, x, y, width, height):
+        return self.rect(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[f"{layer}.label"]).insert(kdb.Text(text, kdb.Trans(x, y)))
+
+    def pin(self, layer, text, box):
+        """Label a port on metal in this cell, with a pin shape over the label."""
+        self.cell.shapes(self.index[f"{layer}.pin"]).insert(box)
+        self.label(layer, text, box.center().x, box.center().y)
+
+    def via1(self, x, y, horizontal=True):
+        """A via1 with metal1 and metal2 pads; the long enclosure runs along the given direction."""
+        half = rule("via.1a") // 2
+        self.centred("via1", x, y, 2 * half, 2 * half)
+        long, short = half + rule("via.5a"), half + rule("via.4a")
+        if horizontal:
+            self.rect("met1", x - long, y - short, x + long, y + short)
+            self.rect("met2", x - long, y - short, x + long, y + short)
+        else:
+            self.rect("met1", x - short, y - long, x + short, y + long)
+            self.rect("met2", x - short, y - long, x + short, y + long)
+
+    def via2(self, x, y, horizontal=True):
+        """A via2 with metal2 and metal3 pads."""
+        half = rule("via2.1a") // 2
+        self.centred("via2", x, y, 2 * half, 2 * half)
+        long, short = half + rule("via2.5"), half + rule("via2.4")
+        if horizontal:
+            self.rect("met2", x - long, y - short, x + long, y + short)
+        else:
+            self.rect("met2", x - short, y - long, x + short, y + long)
+        enclosure = half + rule("m3.4")
+        self.rect("met3", x - max(enclosure, M3_TRACK // 2), y - enclosure, x + max(enclosure, M3_TRACK // 2), y + enclosure)
+
+    def mcon(self, x, y):
+        """An mcon with a metal1 pad of legal area; the li under it is the caller's."""
+        self.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
+        self.centred("met1", x, y, STRAP, 330)
+
+
+def column_contacts(length):
+    """Centres of contacts along a diffusion edge of the given length, 0 at its start."""
+    usable = length - 2 * rule("licon.5a")
+    count = max(1, (usable - CONTACT) // CONTACT_PITCH + 1)
+    span = count * CONTACT + (count - 1) * rule("licon.2")
+    start = (length - span) // 2 // GRID * GRID + CONTACT // 2
+    return [start + index * CONTACT_PITCH for index in range(count)]
+
+
+@dataclass
+class MosRow:
+    """One diffusion row of fingers, as drawn; x and y in database units."""
+
+    kind: str
+    width: int
+    length: int
+    columns: list
+    gates: list
+    y0: int
+    y1: int
+    strap: tuple
+    x0: int = 0
+    x1: int = 0
+    nets: dict = field(default_factory=dict)
+
+
+def mos_row(drawing, kind, w_um, l_um, gate_count, x0, y0, straps=None):
+    """Draw GATE_COUNT fingers on one diffusion from x0 (its left edge) at y0 (its bottom).
+
+    Every source and drain column gets contacts, li and mcon up to a metal1 strap; STRAPS
+    optionally gives each column's strap extent (bottom, top) to reach tracks above or below.
+    Gates are drawn over the diffusion with their end caps; bars and gate contacts are the caller's.
+    """
+    width, length = nm(w_um), nm(l_um)
+    if width < rule("difftap.2"):
+        raise ValueError(f"{kind} width {w_um} um is under the kit's {RULES['difftap.2']} um")
+    if length < rule("poly.1a"):
+        raise ValueError(f"{kind} length {l_um} um is under the kit's {RULES['poly.1a']} um")
+    pitch = length + SD_INNER
+    end = SD_END - rule("licon.11") - CONTACT // 2
+    columns = [x0 + end + index * pitch for index in range(gate_count + 1)]
+    gates = [columns[0] + pitch // 2 + index * pitch for index in range(gate_count)]
+    x1 = columns[-1] + end
+    y1 = y0 + width
+
+    # diffusion, implant and well
+    drawing.rect("diff", x0, y0, x1, y1)
+    implant = "nsdm" if kind == "n" else "psdm"
+    enclosure = rule("nsd.5a")
+    drawing.rect(implant, x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    if kind == "p":
+        well = rule("difftap.8")
+        drawing.rect("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+
+    # gates with end caps
+    for gate in gates:
+        drawing.rect("poly", gate - length // 2, y0 - rule("poly.8"), gate + length // 2, y1 + rule("poly.8"))
+
+    # contacts, li and metal1 on every column
+    contacts = [y0 + offset for offset in column_contacts(width)]
+    li_bottom = contacts[0] - CONTACT // 2 - rule("li.5")
+    li_top = contacts[-1] + CONTACT // 2 + rule("li.5")
+    shortfall = 360 - (li_top - li_bottom)
+    if shortfall > 0:
+        li_bottom -= shortfall // 2 + shortfall % 2
+        li_top += shortfall // 2
+    mcons = list(range(li_bottom + 10 + rule("ct.1") // 2, li_top - 10 - rule("ct.1") // 2 + 1, MCON_PITCH))
+    slack = (li_top - 10 - rule("ct.1") // 2) - mcons[-1]
+    mcons = [y + slack // 2 for y in mcons]
+    strap_bottom = min(mcons[0] - rule("ct.1") // 2 - rule("m1.5"), (y0 + y1) // 2 - 185)
+    strap_top = max(mcons[-1] + rule("ct.1") // 2 + rule("m1.5"), (y0 + y1) // 2 + 185)
+    for index, x in enumerate(columns):
+        for y in contacts:
+            drawing.centred("licon", x, y, CONTACT, CONTACT)
+        drawing.rect("li", x - CONTACT // 2, li_bottom, x + CONTACT // 2, li_top)
+        for y in mcons:
+            drawing.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
+        bottom, top = strap_bottom, strap_top
+        if straps and straps[index]:
+            bottom, top = min(bottom, straps[index][0]), max(top, straps[index][1])
+        drawing.rect("met1", x - STRAP // 2, bottom, x + STRAP // 2, top)
+    return MosRow(kind, width, length, columns, gates, y0, y1, (strap_bottom, strap_top), x0, x1)
+
+
+def row_width(l_um, gate_count):
+    """Diffusion width of a row of GATE_COUNT fingers, in database units."""
+    return 2 * SD_END + gate_count * nm(l_um) + (gate_count - 1) * SD_INNER
+
+
+def gate_bar(drawing, row, first, last, side, contacts=(), metal=()):
+    """Join gates FIRST to LAST of a row with a poly bar above ("top") or below ("bottom") it.
+
+    CONTACTS lists x positions of poly contacts on the bar, each with an li pad; METAL lists
+    those of them that also get an mcon and a metal1 pad. Returns the bar's centre line y.
+    """
+    half = row.length // 2
+    if side == "top":
+        y_bar0 = row.y1 + GATE_GAP
+    else:
+        y_bar0 = row.y0 - GATE_GAP - BAR
+    y_mid = y_bar0 + BAR // 2
+    x_left = row.gates[first] - half
+    x_right = row.gates[last] + half
+    for x in contacts:
+        x_left = min(x_left, x - CONTACT // 2 - rule("licon.8a"))
+        x_right = max(x_right, x + CONTACT // 2 + rule("licon.8a"))
+    drawing.rect("poly", x_left, y_bar0, x_right, y_bar0 + BAR)
+    for index in range(first, last + 1):
+        gate = row.gates[index]
+        if side == "top":
+            drawing.rect("poly", gate - half, row.y1, gate + half, y_bar0)
+        else:
+            drawing.rect("poly", gate - half, y_bar0 + BAR, gate + half, row.y0)
+    for x in contacts:
+        drawing.centred("licon", x, y_mid, CONTACT, CONTACT)
+        drawing.centred("li", x, y_mid, CONTACT + 2 * 90, CONTACT)
+        enclosure = rule("licon.15")
+        drawing.centred("npc", x, y_mid, CONTACT + 2 * enclosure, CONTACT + 2 * enclosure)
+    for x in metal:
+        drawing.mcon(x, y_mid)
+    return y_mid
+
+
+def ring(drawing, box, kind, width=None):
+    """A closed guard ring of tap diffusion, contacts, li and metal1 around BOX (its inner edge).
+
+    Kind "p" draws p+ tap in the substrate, kind "n" draws n+ tap in an n-well that covers the
+    ring and everything inside it. Returns the outer box of the ring's metal1.
+    """
+    tap_width = width or CONTACT + 2 * rule("licon.7")
+    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+    outer = kdb.Box(x1 - tap_width, y1 - tap_width, x2 + tap_width, y2 + tap_width)
+    frame = kdb.Region(outer) - kdb.Region(box)
+    drawing.cell.shapes(drawing.index["tap"]).insert(frame)
+    implant = "psdm" if kind == "p" else "nsdm"
+    enclosure = rule("nsd.5a")
+    inner_implant = box.enlarged(-enclosure, -enclosure)
+    outer_implant = outer.enlarged(enclosure, enclosure)
+    drawing.cell.shapes(drawing.index[implant]).insert(kdb.Region(outer_implant) - kdb.Region(inner_implant))
+    if kind == "n":
+        well = rule("difftap.10")
+        drawing.rect("nwell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+    drawing.cell.shapes(drawing.index["li"]).insert(frame)
+    drawing.cell.shapes(drawing.index["met1"]).insert(frame)
+
+    # contacts and mcons along each side, clear of the corners
+    middle = tap_width // 2
+    sides = [
+        (x1, y1 - tap_width + middle, x2, y1 - tap_width + middle, True),
+        (x1, y2 + middle, x2, y2 + middle, True),
+        (x1 - tap_width + middle, y1, x1 - tap_width + middle, y2, False),
+        (x2 + middle, y1, x2 + middle, y2, False),
+    ]
+    for ax, ay, bx, by, horizontal in sides:
+        length = (bx - ax) if horizontal else (by - ay)
+        for offset in _spread(length, CONTACT, CONTACT_PITCH):
+            x, y = (ax + offset, ay) if horizontal else (ax, ay + offset)
+            drawing.centred("licon", x, y, CONTACT, CONTACT)
+        for offset in _spread(length, rule("ct.1"), MCON_PITCH):
+            x, y = (ax + offset, ay) if horizontal else (ax, ay + offset)
+            drawing.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
+    return outer
+
+
+def _spread(length, size, pitch):
+    """Centres of cuts of SIZE at PITCH filling LENGTH, kept 0.1 um from both ends."""
+    usable = length - 200
+    if usable < size:
+        return []
+    count = (usable - size) // pitch + 1
+    span = (count - 1) * pitch
+    start = (length - span) // 2 // GRID * GRID
+    return [start + index * pitch for index in range(count)]

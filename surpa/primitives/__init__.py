@@ -1,0 +1,1 @@
+"""Kit-independent generators of matched devices and guard rings."""

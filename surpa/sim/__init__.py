@@ -1,0 +1,1 @@
+# Simulation runner and raw-file reader
