@@ -16,15 +16,16 @@ Vdiff diff 0 pwl(0 {vbig} {1.25*period} {vbig} {1.25*period+edge} {-vbig} {2.25*
 Binp inp 0 v = {vdd*vicm_frac} + v(diff) / 2
 Binn inn 0 v = {vdd*vicm_frac} - v(diff) / 2
 
-.tran 2p {10.5*period}
+.tran 2p {9.5*period}
+.csparam period={period}
 
 .control
+set num_threads=1
 run
 
 * judge decisions 3, 5, 7 and 9 over their evaluation half-periods; a decision
 * is wrong when the loser passes 0.2 VDD or the winner stays under 0.8 VDD
 let supply = v(vdd)[0]
-let period = 4n
 let wrong = 0
 foreach k 3 5 7 9
   let start = ($k - 0.5) * period

@@ -4,13 +4,13 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
-from surpa.primitives.cross import cross_coupled_pair
-from surpa.primitives.pair import interdigitated_pair
+from surpa.primitives.cross import cross_coupled_pair, least_drain_x
+from surpa.primitives.pair import interdigitated_pair, pair_crossing
+from surpa.primitives.routing import BRIDGE_OFFSET
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 RING_MARGIN = 300
 OUTER_MARGIN = 510
-TAIL_TRUNK = 900
 
 
 def netlist(kit, devices, name="strongarm", design_file=""):
@@ -49,13 +49,14 @@ def layout(kit, devices, name="strongarm"):
     for x in tail_drains:
         draw.rect("met1", x - kit.STRAP // 2, m7.strap[1], x + kit.STRAP // 2, tail_bar)
         draw.via1(x, tail_bar, horizontal=False)
-    draw.rect("met2", -TAIL_TRUNK - 185, tail_bar - 150, TAIL_TRUNK + 185, tail_bar + 150)
-    for x in (-TAIL_TRUNK, TAIL_TRUNK):
-        draw.via2(x, tail_bar)
 
     # input pair in its own ring
+    # the pair's and the latches' crossovers line up, so that p meets xp where q meets xq
+    latch_least = max(least_drain_x(kit, latch_n.l_um, latch_n.fingers), least_drain_x(kit, latch_p.l_um, latch_p.fingers))
+    crossing = pair_crossing(kit, pair_size.l_um, pair_size.fingers, least=latch_least - BRIDGE_OFFSET)
+    inner_drain = max(latch_least, crossing + BRIDGE_OFFSET)
     pair = interdigitated_pair(kit, ly, f"{name}_input_pair", pair_size.w_um, pair_size.l_um, pair_size.fingers,
-                               pair_size.dummies, "n")
+                               pair_size.dummies, "n", crossing=crossing)
     pair_box = pair.cell.bbox()
     ring_bottom = tail_bar + 150 + 300
     ring_width = kit.CONTACT + 2 * rule("licon.7")
@@ -71,14 +72,17 @@ def layout(kit, devices, name="strongarm"):
         else:
             draw.rect("li", box.left, box.bottom, inner.right + 10, box.top)
     pair_middle = pair_y + geometry["middle"]
-    for x in (-TAIL_TRUNK, TAIL_TRUNK):
+    # tail trunks stand under the p and q trunks, clear of the gate tracks' bridges
+    trunk = geometry["trunk"]
+    draw.rect("met2", -trunk - 185, tail_bar - 150, trunk + 185, tail_bar + 150)
+    for x in (-trunk, trunk):
+        draw.via2(x, tail_bar)
         draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - 165, x + kit.M3_TRACK // 2, pair_middle + 165)
         draw.via2(x, pair_middle)
 
     # nMOS latch: crossover below it, sources to the p and q trunks
-    inner_drain = max(_drain_x(kit, latch_n), _drain_x(kit, latch_p))
     latch_nmos = cross_coupled_pair(kit, ly, f"{name}_latch_n", latch_n.w_um, latch_n.l_um, latch_n.fingers, "n",
-                                    crossovers=(("bottom", "a"),), split=True, drain_x=inner_drain)
+                                    side="bottom", split=True, drain_x=inner_drain, crossing=crossing)
     n_box = latch_nmos.cell.bbox()
     n_y = _grid(pair_ring.top + 300 - n_box.bottom)
     top.insert(kdb.CellInstArray(latch_nmos.cell.cell_index(), kdb.Trans(0, n_y)))
@@ -98,7 +102,7 @@ def layout(kit, devices, name="strongarm"):
 
     # pMOS latch: crossover above it, sources to the tap strip
     latch_pmos = cross_coupled_pair(kit, ly, f"{name}_latch_p", latch_p.w_um, latch_p.l_um, latch_p.fingers, "p",
-                                    crossovers=(("top", "b"),), split=False, drain_x=inner_drain)
+                                    side="top", split=False, drain_x=inner_drain, crossing=crossing)
     top.insert(kdb.CellInstArray(latch_pmos.cell.cell_index(), kdb.Trans(0, p_y)))
     p_box = latch_pmos.cell.bbox().moved(0, p_y)
     for x in (-inner_drain, inner_drain):
@@ -208,9 +212,11 @@ def layout(kit, devices, name="strongarm"):
     draw.rect("met1", pair_ring.right - 10, y - 150, content_inner.right + 10, y + 150)
 
     # inputs leave the pair ring to the sides
-    for track, x_end in ((geometry["gate_near"], content_inner.left + 200), (geometry["gate_far"], content_inner.right - 200)):
+    extent = geometry["extent"]
+    for track, x_start, x_end in ((geometry["gate_near"], -extent, content_inner.left + 200),
+                                  (geometry["gate_far"], extent, content_inner.right - 200)):
         y = pair_y + track
-        draw.rect("met2", min(x_end, 0), y - kit.TRACK // 2, max(x_end, 0), y + kit.TRACK // 2)
+        draw.rect("met2", min(x_start, x_end), y - kit.TRACK // 2, max(x_start, x_end), y + kit.TRACK // 2)
 
     # port labels on metal in the top cell
     ports = {}
@@ -242,11 +248,6 @@ def _check_devices(name, devices):
         raise ValueError(f"{name}: the layout puts the clock contact on the axis, so tail fingers must be a multiple of 4")
     if devices["inverter_n"].l_um != devices["inverter_p"].l_um:
         raise ValueError(f"{name}: the inverters' gates are joined in poly, so their lengths must be equal")
-
-
-def _drain_x(kit, device):
-    pitch = kit.nm(device.l_um) + kit.SD_INNER
-    return max(pitch + 285, 650)
 
 
 def _tap_strip(kit, draw, box):

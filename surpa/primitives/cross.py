@@ -4,90 +4,89 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
+from surpa.primitives.routing import BRIDGE_OFFSET, double_crossover, track_of
 
 TRACK_PITCH = 460
+STACK = 250
+# a Metal3 bridge must clear the clock trunk on the axis
+CLEAR_OF_AXIS = BRIDGE_OFFSET + 165 + 300 + 150
 
 
-def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", crossovers=(("bottom", "a"), ("top", "b")),
-                       split=False, drain_x=None, drain_reach=(0, 0)):
+def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="bottom", split=False, drain_x=None,
+                       crossing=None):
     """Device A left of the y axis and device B its mirror image, each gate on the other's drain.
 
-    Each entry of CROSSOVERS contacts the gates on one side of the row ("bottom" or "top") and
-    names the net ("a" or "b") that runs on the far track there and so passes under the other.
-    Two crossovers with opposite nets under make a double crossover, where both cross nets use
-    the same layers. With SPLIT the two sources are separate nets (sa, sb), else one (s).
-    DRAIN_X sets the innermost drain's distance from the axis in nm, so that two pairs stacked
-    in one latch line up. DRAIN_REACH extends the innermost drain straps to these y (nm).
+    The gates are contacted on one SIDE of the row ("bottom" or "top"), where the two cross
+    nets run on a near and a far track. The tracks swap at two crossovers placed as mirror
+    images about the axis, and each net bridges one of them on Metal3 (a double crossover),
+    so both cross nets see the same wiring. With SPLIT the two sources are separate nets
+    (sa, sb), else one (s). DRAIN_X sets the innermost drain's distance from the axis in nm,
+    so that two pairs stacked in one latch line up. CROSSING, in nm, moves the crossovers out
+    to line them up with another pair's; the tracks then run out to twice that distance.
     """
     if fingers < 2 or fingers % 2:
         raise ValueError(f"{name}: a cross-coupled pair needs an even finger count, got {fingers}")
-    sides = [side for side, _ in crossovers]
-    if len(set(sides)) != len(sides) or not set(sides) <= {"top", "bottom"}:
-        raise ValueError(f"{name}: crossovers must name distinct sides out of top and bottom, got {sides}")
+    if side not in ("top", "bottom"):
+        raise ValueError(f"{name}: side must be top or bottom, got {side}")
     rule = kit.rule
     cell = layout.create_cell(name)
     draw = kit.Drawing(cell)
     height = kit.nm(w_um)
     pitch = kit.nm(l_um) + kit.SD_INNER
     units = fingers // 2
-    inner = max(pitch + 285, 650) if drain_x is None else drain_x
-    if inner < max(pitch + 285, 650):
-        raise ValueError(f"{name}: drain_x {inner} nm leaves too little room between the devices")
-    stack = 250
+    least = least_drain_x(kit, l_um, fingers)
+    inner = least if drain_x is None else drain_x
+    if inner < least:
+        raise ValueError(f"{name}: drain_x {inner} nm is under the {least} nm the crossovers need")
+    if crossing is None:
+        crossing, extent = crossover_span(kit, l_um, fingers, inner)
+    else:
+        extent = 2 * crossing
+        if inner < crossing + BRIDGE_OFFSET or extent < inner + (fingers - 2) * pitch + 185:
+            raise ValueError(f"{name}: crossovers at {crossing} nm don't fit drains from {inner} nm")
     end = kit.SD_END - rule("licon.11") - kit.CONTACT // 2
 
     # drain columns of A (left) and B (right), innermost first
     drains = {"a": [-(inner + 2 * index * pitch) for index in range(units)],
               "b": [inner + 2 * index * pitch for index in range(units)]}
-    tracks = {}
-    reach = {"a": list(drain_reach), "b": list(drain_reach)}
-    for side, under in crossovers:
-        bar = height + kit.GATE_GAP + kit.BAR // 2 if side == "top" else -kit.GATE_GAP - kit.BAR // 2
-        sign = 1 if side == "top" else -1
-        near = bar + sign * 500
-        far = near + sign * TRACK_PITCH
-        tracks[side] = (bar, near, far, under)
-        for net in "ab":
-            y = far if net == under else near
-            reach[net] = [min(reach[net][0], y - 160), max(reach[net][1], y + 160)]
+    sign = 1 if side == "top" else -1
+    bar = height + kit.GATE_GAP + kit.BAR // 2 if side == "top" else -kit.GATE_GAP - kit.BAR // 2
+    near = bar + sign * 500
+    far = near + sign * TRACK_PITCH
+
+    def track(net, x):
+        return track_of(net, x, crossing, near, far)
 
     # rows: A from its outer source to its inner source, B the mirror image
     rows = {}
     for net, x0 in (("a", -(inner + (2 * units - 1) * pitch + end)), ("b", inner - pitch - end)):
         straps = [None] * (fingers + 1)
-        for index in range(1, fingers + 1, 2):
-            straps[index] = tuple(reach[net])
+        for index, x in zip(range(1, fingers + 1, 2), sorted(drains[net])):
+            y = track(net, x)
+            straps[index] = (min(0, y - 160), max(height, y + 160))
         rows[net] = kit.mos_row(draw, kind, w_um, l_um, fingers, x0, 0, straps)
         assert sorted(rows[net].columns[1::2]) == sorted(drains[net])
+        for x in drains[net]:
+            draw.via1(x, track(net, x), horizontal=False)
 
     # one implant over both devices, whose gap is under the implant spacing
     enclosure = rule("nsd.5a")
     draw.rect("nsdm" if kind == "n" else "psdm", rows["a"].x0 - enclosure, -enclosure, rows["b"].x1 + enclosure, height + enclosure)
 
-    # gates contacted on each crossover side and led to a stack by the axis
-    for side, (bar, near, far, under) in tracks.items():
-        for net, sign in (("a", -1), ("b", 1)):
-            row = rows[net]
-            x = drains[net][0]
-            kit.gate_bar(draw, row, 0, fingers - 1, side, contacts=[x])
-            post = sign * stack
-            draw.rect("li", min(x, post) - 85, bar - kit.CONTACT // 2, max(x, post) + 85, bar + kit.CONTACT // 2)
-            draw.mcon(post, bar)
+    # gates: contacted under the innermost drain, led on li to a stack near the axis
+    for net, direction in (("a", -1), ("b", 1)):
+        x = drains[net][0]
+        kit.gate_bar(draw, rows[net], 0, fingers - 1, side, contacts=[x])
+        post = direction * STACK
+        draw.rect("li", min(x, post) - 85, bar - kit.CONTACT // 2, max(x, post) + 85, bar + kit.CONTACT // 2)
+        draw.mcon(post, bar)
+        gate_net = "b" if net == "a" else "a"
+        y = track(gate_net, post)
+        draw.rect("met1", post - kit.STRAP // 2, min(bar, y), post + kit.STRAP // 2, max(bar, y))
+        draw.via1(post, y, horizontal=False)
 
-            # the gate of A belongs to net b and the other way round
-            gate_net = "b" if net == "a" else "a"
-            y = far if gate_net == under else near
-            draw.rect("met1", post - kit.STRAP // 2, min(bar, y), post + kit.STRAP // 2, max(bar, y))
-            draw.via1(post, y)
-
-        # tracks: each net from its outermost drain to the stack of the gate it drives
-        for net, sign in (("a", -1), ("b", 1)):
-            y = far if net == under else near
-            outer = drains[net][-1]
-            post = -sign * stack
-            draw.rect("met2", min(outer, post) - 185, y - kit.TRACK // 2, max(outer, post) + 185, y + kit.TRACK // 2)
-            for x in drains[net]:
-                draw.via1(x, y)
+    # tracks and the two crossovers
+    double_crossover(kit, draw, crossing, extent, near, far)
 
     # sources: via1 on each source strap and a Metal2 bar over them
     middle = height // 2
@@ -107,14 +106,38 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", crossov
     spice = templates.render("cross_coupled_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers, split=split,
                              model=kit.NFET if kind == "n" else kit.PFET)
     ports = {
-        "da": Port("da", "met1", kdb.Box(drains["a"][0] - 130, reach["a"][0], drains["a"][0] + 130, reach["a"][1])),
-        "db": Port("db", "met1", kdb.Box(drains["b"][0] - 130, reach["b"][0], drains["b"][0] + 130, reach["b"][1])),
+        "da": Port("da", "met1", kdb.Box(drains["a"][0] - 130, 0, drains["a"][0] + 130, height)),
+        "db": Port("db", "met1", kdb.Box(drains["b"][0] - 130, 0, drains["b"][0] + 130, height)),
     }
     if split:
         ports["sa"] = Port("sa", "met2", bars["a"])
         ports["sb"] = Port("sb", "met2", bars["b"])
     else:
         ports["s"] = Port("s", "met2", bars["a"] + bars["b"])
-    component = Component(name, cell, spice, ports)
-    component.geometry = {"rows": rows, "tracks": tracks, "drains": drains, "middle": middle, "inner": inner}
-    return component
+    geometry = {"rows": rows, "near": near, "far": far, "drains": drains, "middle": middle, "inner": inner,
+                "crossing": crossing}
+    return Component(name, cell, spice, ports, geometry=geometry)
+
+
+def crossover_span(kit, l_um, fingers, inner):
+    """The crossings' distance from the axis and the tracks' half length, in nm.
+
+    The crossings sit half way out along the tracks, so that each net holds the near and the
+    far track for the same length.
+    """
+    pitch = kit.nm(l_um) + kit.SD_INNER
+    outer = inner + (fingers - 2) * pitch
+    crossing = max(CLEAR_OF_AXIS, _grid((outer + 185) // 2))
+    return crossing, max(2 * crossing, outer + 185)
+
+
+def least_drain_x(kit, l_um, fingers):
+    """The least distance from the axis of the innermost drain, in nm."""
+    pitch = kit.nm(l_um) + kit.SD_INNER
+    units = fingers // 2
+    crossing = max(CLEAR_OF_AXIS, _grid((585 + 2 * (units - 1) * pitch)))
+    return max(crossing + BRIDGE_OFFSET, pitch + 285)
+
+
+def _grid(value):
+    return -(-value // 10) * 10

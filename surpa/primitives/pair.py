@@ -4,19 +4,25 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
+from surpa.primitives.routing import BRIDGE_OFFSET, double_crossover, track_of
 
 TRACK_PITCH = 460
-BRIDGE_OFFSET = 400
+# the p and q trunks land beyond the Metal3 bridges
+TRUNK_OFFSET = BRIDGE_OFFSET + 165 + 300 + 165
+# drains keep this far from a crossing, so that their via pads sit on their own pieces
+DRAIN_CLEARANCE = 345
 
 
-def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind="n"):
+def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind="n", crossing=None):
     """A single row ABAB... of two-finger units with DUMMIES tied-off gates at each end.
 
     The row is centred on x = 0, so a mirror about the y axis maps every A unit onto a B
     unit. Gates are contacted below the row on two tracks (ga near, gb far). Drains run up
     to two tracks that swap between near and far at two crossovers a quarter of the row
     from each end, one bridged by each net on Metal3, so both drain nets see the same
-    wiring. Sources are joined by a Metal2 bar across the middle of the row.
+    wiring. Sources are joined by a Metal2 bar across the middle of the row. CROSSING, in nm,
+    places the crossovers further out than the least legal place, to line them up with
+    another pair's.
     """
     if fingers < 4 or fingers % 4:
         raise ValueError(f"{name}: the pair's crossovers need fingers in multiples of 4, got {fingers}")
@@ -33,13 +39,15 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     unit = 2 * pitch
 
     # drain tracks above the row, gate tracks below it
-    near, far = height + 400, height + 400 + TRACK_PITCH
+    near, far = height + 800, height + 800 + TRACK_PITCH
     gate_near = -kit.GATE_GAP - kit.BAR // 2 - 465
     gate_far = gate_near - TRACK_PITCH
-    crossing = units * unit // 2
-    bridge_reach = crossing + BRIDGE_OFFSET + 165
-    trunk = bridge_reach + kit.rule("m3.2") + 165
-    extent = max(units * unit, trunk + 185)
+    least = pair_crossing(kit, l_um, fingers)
+    crossing = least if crossing is None else crossing
+    if crossing < least or not _clear(kit, l_um, fingers, crossing):
+        raise ValueError(f"{name}: crossovers at {crossing} nm clash with the drains")
+    trunk = crossing + TRUNK_OFFSET
+    extent = 2 * crossing
 
     # each unit's drain reaches the track its net holds over that unit
     straps = [None] * (gate_count + 1)
@@ -52,24 +60,16 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         net = "a" if index % 2 == 0 else "b"
         outer = abs(x) > crossing
         track = near if (net == "a") == outer else far
-        straps[column] = (0, track + 160)
+        # every strap runs up to the far track, so that all drains carry equal metal
+        straps[column] = (0, far + 160)
         drains.append((x, net, track))
     row = kit.mos_row(draw, kind, w_um, l_um, gate_count, x0, 0, straps)
     assert row.columns == columns
 
-    # drain tracks: net a near outside the crossings and far between them, net b the other way;
-    # each bridging piece stops at its via2 pad, each straight piece runs into its jog
-    pad, jog = 185, 70
-    reach = crossing - BRIDGE_OFFSET + pad
-    for y, left, right in ((near, -extent, -crossing - BRIDGE_OFFSET + pad), (near, -crossing - jog, reach),
-                           (near, crossing - jog, extent), (far, -extent, -crossing + jog),
-                           (far, -reach, crossing + jog), (far, crossing + BRIDGE_OFFSET - pad, extent)):
-        draw.rect("met2", left, y - kit.TRACK // 2, right, y + kit.TRACK // 2)
+    # drain tracks with their two crossovers
+    double_crossover(kit, draw, crossing, extent, near, far)
     for x, net, track in drains:
         draw.via1(x, track, horizontal=False)
-
-    # crossovers: the net that jumps lands on Metal3 from its near piece to its far piece
-    _crossovers(kit, draw, crossing, near, far)
 
     # trunk landings: a lands on its near track on the left, b on its far track on the right
     for x, y_via in ((-trunk, near), (trunk, far)):
@@ -83,22 +83,23 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         draw.via1(x, middle, horizontal=False)
     draw.rect("met2", sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)
 
-    # unit gates: one bar under each unit, contacted under its drain, down to its gate track
+    # unit gates: one bar under each unit, contacted under its drain, down past both gate
+    # tracks, which cross over like the drain tracks
     for index in range(2 * units):
         first = dummies + 2 * index
         x = row.columns[first + 1]
         y_bar = kit.gate_bar(draw, row, first, first + 1, "bottom", contacts=[x], metal=[x])
-        track = gate_near if index % 2 == 0 else gate_far
-        draw.rect("met1", x - kit.STRAP // 2, track, x + kit.STRAP // 2, y_bar)
-        draw.via1(x, track, horizontal=False)
-    for y in (gate_near, gate_far):
-        draw.rect("met2", x0, y - kit.TRACK // 2, -x0, y + kit.TRACK // 2)
+        net = "a" if index % 2 == 0 else "b"
+        draw.rect("met1", x - kit.STRAP // 2, gate_far - 160, x + kit.STRAP // 2, y_bar)
+        draw.via1(x, track_of(net, x, crossing, gate_near, gate_far), horizontal=False)
+    double_crossover(kit, draw, crossing, extent, gate_near, gate_far)
 
-    # dummies: gates contacted above the row, led out on li to both ends
+    # dummies: gates contacted above the row just past its ends, clear of the drain tracks'
+    # ends, and led out on li
     leads = []
     for first in (0, gate_count - dummies):
         gates = list(range(first, first + dummies))
-        x = row.gates[gates[0]] if first == 0 else row.gates[gates[-1]]
+        x = x0 - 100 if first == 0 else -x0 + 100
         y_bar = kit.gate_bar(draw, row, gates[0], gates[-1], "top", contacts=[x])
         end = x0 - 300 if first == 0 else -x0 + 300
         leads.append(draw.rect("li", min(x, end), y_bar - kit.CONTACT // 2, max(x, end), y_bar + kit.CONTACT // 2))
@@ -109,8 +110,8 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     ports = {
         "da": Port("da", "met3", kdb.Box(-trunk - 150, far, -trunk + 150, far + 165)),
         "db": Port("db", "met3", kdb.Box(trunk - 150, far, trunk + 150, far + 165)),
-        "ga": Port("ga", "met2", kdb.Box(x0, gate_near - half_track, -x0, gate_near + half_track)),
-        "gb": Port("gb", "met2", kdb.Box(x0, gate_far - half_track, -x0, gate_far + half_track)),
+        "ga": Port("ga", "met2", kdb.Box(-extent, gate_near - half_track, -extent + 400, gate_near + half_track)),
+        "gb": Port("gb", "met2", kdb.Box(extent - 400, gate_far - half_track, extent, gate_far + half_track)),
         "s": Port("s", "met2", kdb.Box(sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)),
         "b": [Port("b", "li", box) for box in leads],
     }
@@ -120,18 +121,24 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     return component
 
 
-def _crossovers(kit, draw, crossing, near, far):
-    """Two crossovers: on the left net a bridges on Metal3, on the right net b does.
+def pair_crossing(kit, l_um, fingers, least=0):
+    """The least legal distance of the crossovers from the axis, in nm, at least LEAST.
 
-    The net that stays on Metal2 steps between its tracks with a vertical jog at the crossing.
-    The bridging net is near on the outer side at the left crossing and near on the inner side
-    at the right one.
+    The tracks run twice as far out as the crossings, so that each net holds the near and the
+    far track for the same length, and must still reach the trunks and the outer drains.
     """
-    jog = 70
-    for side in (-1, 1):
-        x = side * crossing
-        draw.rect("met2", x - jog, near - kit.TRACK // 2, x + jog, far + kit.TRACK // 2)
-        left, right = x - BRIDGE_OFFSET, x + BRIDGE_OFFSET
-        draw.via2(left, near)
-        draw.via2(right, far)
-        draw.rect("met3", left - 165, near - 165, right + 165, far + 165)
+    pitch = kit.nm(l_um) + kit.SD_INNER
+    units = fingers // 2
+    outer_drain = (2 * units - 1) * pitch
+    crossing = max(least, TRUNK_OFFSET + 185, (outer_drain + 185 + 1) // 2)
+    crossing = -(-crossing // 5) * 5
+    while not _clear(kit, l_um, fingers, crossing):
+        crossing += 5
+    return crossing
+
+
+def _clear(kit, l_um, fingers, crossing):
+    pitch = kit.nm(l_um) + kit.SD_INNER
+    units = fingers // 2
+    drains = [(2 * index + 1) * pitch for index in range(units)]
+    return all(abs(x - crossing) >= DRAIN_CLEARANCE for x in drains) and 2 * crossing >= drains[-1] + 185
