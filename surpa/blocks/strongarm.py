@@ -5,8 +5,7 @@ import klayout.db as kdb
 from surpa import templates
 from surpa.component import Component, Port
 from surpa.primitives.cross import cross_coupled_pair, least_drain_x
-from surpa.primitives.pair import interdigitated_pair, pair_crossing
-from surpa.primitives.routing import BRIDGE_OFFSET
+from surpa.primitives.pair import interdigitated_pair
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 RING_MARGIN = 300
@@ -51,12 +50,11 @@ def layout(kit, devices, name="strongarm"):
         draw.via1(x, tail_bar, horizontal=False)
 
     # input pair in its own ring
-    # the pair's and the latches' crossovers line up, so that p meets xp where q meets xq
-    latch_least = max(least_drain_x(kit, latch_n.l_um, latch_n.fingers), least_drain_x(kit, latch_p.l_um, latch_p.fingers))
-    crossing = pair_crossing(kit, pair_size.l_um, pair_size.fingers, least=latch_least - BRIDGE_OFFSET)
-    inner_drain = max(latch_least, crossing + BRIDGE_OFFSET)
+    # each crossover region holds one mirror pair of nets in two roles, so no other mirror
+    # pair may cross or face it: p and q would then meet xp and xq unequally
+    inner_drain = max(least_drain_x(kit, latch_n.l_um, latch_n.fingers), least_drain_x(kit, latch_p.l_um, latch_p.fingers))
     pair = interdigitated_pair(kit, ly, f"{name}_input_pair", pair_size.w_um, pair_size.l_um, pair_size.fingers,
-                               pair_size.dummies, "n", crossing=crossing)
+                               pair_size.dummies, "n")
     pair_box = pair.cell.bbox()
     ring_bottom = tail_bar + 150 + 300
     ring_width = kit.CONTACT + 2 * rule("licon.7")
@@ -72,22 +70,40 @@ def layout(kit, devices, name="strongarm"):
         else:
             draw.rect("li", box.left, box.bottom, inner.right + 10, box.top)
     pair_middle = pair_y + geometry["middle"]
-    # tail trunks stand under the p and q trunks, clear of the gate tracks' bridges
-    trunk = geometry["trunk"]
-    draw.rect("met2", -trunk - 185, tail_bar - 150, trunk + 185, tail_bar + 150)
-    for x in (-trunk, trunk):
+    ring_side = (inner.left + pair_ring.left) // 2
+    for port in pair.ports["shield"]:
+        shield = port.box.moved(0, pair_y)
+        draw.rect("met2", ring_side - 185, shield.bottom, -ring_side + 185, shield.top)
+        for x in (ring_side, -ring_side):
+            draw.via1(x, (shield.bottom + shield.top) // 2)
+    # tail trunks stand under the pair's p and q landings, clear of the gate tracks' bridges
+    landing = geometry["trunk"]
+    draw.rect("met2", -landing - 185, tail_bar - 150, landing + 185, tail_bar + 150)
+    for x in (-landing, landing):
         draw.via2(x, tail_bar)
         draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - 165, x + kit.M3_TRACK // 2, pair_middle + 165)
         draw.via2(x, pair_middle)
 
-    # nMOS latch: crossover below it, sources to the p and q trunks
+    # nMOS latch: crossover above it, away from the pair's, sources to the p and q trunks
     latch_nmos = cross_coupled_pair(kit, ly, f"{name}_latch_n", latch_n.w_um, latch_n.l_um, latch_n.fingers, "n",
-                                    side="bottom", split=True, drain_x=inner_drain, crossing=crossing)
+                                    side="top", split=True, drain_x=inner_drain, shield=True)
     n_box = latch_nmos.cell.bbox()
     n_y = _grid(pair_ring.top + 300 - n_box.bottom)
     top.insert(kdb.CellInstArray(latch_nmos.cell.cell_index(), kdb.Trans(0, n_y)))
     n_height = kit.nm(latch_n.w_um)
-    trunk = geometry["trunk"]
+    latch_pmos = cross_coupled_pair(kit, ly, f"{name}_latch_p", latch_p.w_um, latch_p.l_um, latch_p.fingers, "p",
+                                    side="top", split=False, drain_x=inner_drain, shield=True)
+
+    # p and q leave the pair on its trunks, then step out on Metal3 over the pair's ring to
+    # trunks that clear both latches' crossover tracks
+    landing = geometry["trunk"]
+    tracks_end = max(latch_nmos.geometry["extent"], latch_pmos.geometry["extent"]) + 185
+    trunk = _grid(max(landing, tracks_end + 600 + kit.M3_TRACK // 2))
+    step = pair_ring.top - ring_width // 2
+    for sign in (-1, 1):
+        draw.rect("met3", sign * landing - sign * kit.M3_TRACK // 2, step - kit.M3_TRACK // 2, sign * trunk + sign * kit.M3_TRACK // 2,
+                  step + kit.M3_TRACK // 2)
+        draw.rect("met3", sign * landing - kit.M3_TRACK // 2, pair_y + geometry["far"], sign * landing + kit.M3_TRACK // 2, step)
     n_middle = n_y + latch_nmos.geometry["middle"]
     for port, x in (("sa", -trunk), ("sb", trunk)):
         box = latch_nmos.ports[port].box.moved(0, n_y)
@@ -95,23 +111,21 @@ def layout(kit, devices, name="strongarm"):
         draw.via2(x, n_middle)
 
     # middle region between the latches: xp and xq buses, then the p and q stubs
-    bus = n_y + n_height + 800
+    bus = n_y + latch_nmos.geometry["far"] + 460 + 700
     stub = bus + 460
     p_y = stub + 800
     p_height = kit.nm(latch_p.w_um)
 
     # pMOS latch: crossover above it, sources to the tap strip
-    latch_pmos = cross_coupled_pair(kit, ly, f"{name}_latch_p", latch_p.w_um, latch_p.l_um, latch_p.fingers, "p",
-                                    side="top", split=False, drain_x=inner_drain, crossing=crossing)
     top.insert(kdb.CellInstArray(latch_pmos.cell.cell_index(), kdb.Trans(0, p_y)))
     p_box = latch_pmos.cell.bbox().moved(0, p_y)
     for x in (-inner_drain, inner_drain):
         draw.rect("met1", x - kit.STRAP // 2, n_y + n_height // 2, x + kit.STRAP // 2, p_y + p_height // 2)
         draw.via1(x, bus)
 
-    # p and q trunks from the pair up to the stubs
+    # p and q trunks from the step up to the stubs
     for x in (-trunk, trunk):
-        draw.rect("met3", x - kit.M3_TRACK // 2, pair_y + geometry["far"], x + kit.M3_TRACK // 2, stub + 165)
+        draw.rect("met3", x - kit.M3_TRACK // 2, step - kit.M3_TRACK // 2, x + kit.M3_TRACK // 2, stub + 165)
         draw.via2(x, stub)
 
     # reset switches S1 and S3 share a source; S3 sits next to the latch
@@ -119,7 +133,7 @@ def layout(kit, devices, name="strongarm"):
     reset_width = kit.row_width(reset.l_um, 2)
     reset_right = p_rows["a"].x0 - rule("difftap.3")
     reset_left = reset_right - reset_width
-    clk_track = p_y + p_height + kit.GATE_GAP + kit.BAR // 2 + 500 + 460 + 460
+    clk_track = p_y + latch_pmos.geometry["far"] + 2 * 460
     tap_bottom = clk_track + 160 + 300
     inverter_width = kit.row_width(inverter_p.l_um, 1)
     inverter_left = reset_left - rule("difftap.3") - inverter_width
@@ -150,11 +164,15 @@ def layout(kit, devices, name="strongarm"):
     draw.via2(0, clk_track)
     draw.rect("met3", -kit.M3_TRACK // 2, clk_bar - 165, kit.M3_TRACK // 2, clk_track + 165)
 
-    # pMOS latch sources up to the tap strip through their outer columns
+    # pMOS latch sources up to the tap strip through their outer columns, which also tie its
+    # shield to vdd
     for net in "ab":
         row = p_rows[net]
         column = row.columns[0] if net == "a" else row.columns[-1]
         draw.rect("met1", column - kit.STRAP // 2, row.strap[0] + p_y, column + kit.STRAP // 2, tap_bottom + 100)
+        for port in latch_pmos.ports["shield"]:
+            shield = port.box.moved(0, p_y)
+            draw.via1(column, (shield.bottom + shield.top) // 2)
 
     # output inverters: nMOS in the latch row, pMOS in the well, gates joined by poly
     outputs = {}
@@ -210,6 +228,15 @@ def layout(kit, devices, name="strongarm"):
     y = _grid((inner.bottom + inner.top) // 2)
     draw.rect("met1", content_inner.left - 10, y - 150, pair_ring.left + 10, y + 150)
     draw.rect("met1", pair_ring.right - 10, y - 150, content_inner.right + 10, y + 150)
+
+    # the nMOS latch's shield runs out to the outer ring on both sides
+    ring_middle = (outer_ring.left + content_inner.left) // 2
+    for port in latch_nmos.ports["shield"]:
+        shield = port.box.moved(0, n_y)
+        y = (shield.bottom + shield.top) // 2
+        draw.rect("met2", ring_middle - 185, shield.bottom, -ring_middle + 185, shield.top)
+        for x in (ring_middle, -ring_middle):
+            draw.via1(x, y)
 
     # inputs leave the pair ring to the sides
     extent = geometry["extent"]

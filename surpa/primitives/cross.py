@@ -7,13 +7,15 @@ from surpa.component import Component, Port
 from surpa.primitives.routing import BRIDGE_OFFSET, double_crossover, track_of
 
 TRACK_PITCH = 460
+# the tracks keep well above the sources, which may be a mirror pair of nets themselves
+TRACK_GAP = 900
 STACK = 250
 # a Metal3 bridge must clear the clock trunk on the axis
 CLEAR_OF_AXIS = BRIDGE_OFFSET + 165 + 300 + 150
 
 
 def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="bottom", split=False, drain_x=None,
-                       crossing=None):
+                       crossing=None, shield=False):
     """Device A left of the y axis and device B its mirror image, each gate on the other's drain.
 
     The gates are contacted on one SIDE of the row ("bottom" or "top"), where the two cross
@@ -23,6 +25,8 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     (sa, sb), else one (s). DRAIN_X sets the innermost drain's distance from the axis in nm,
     so that two pairs stacked in one latch line up. CROSSING, in nm, moves the crossovers out
     to line them up with another pair's; the tracks then run out to twice that distance.
+    SHIELD draws Metal2 strips on both sides of the tracks, for the caller to tie to a supply,
+    so that nothing around sees the tracks' two nets in their two roles.
     """
     if fingers < 2 or fingers % 2:
         raise ValueError(f"{name}: a cross-coupled pair needs an even finger count, got {fingers}")
@@ -51,7 +55,7 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
               "b": [inner + 2 * index * pitch for index in range(units)]}
     sign = 1 if side == "top" else -1
     bar = height + kit.GATE_GAP + kit.BAR // 2 if side == "top" else -kit.GATE_GAP - kit.BAR // 2
-    near = bar + sign * 500
+    near = bar + sign * TRACK_GAP
     far = near + sign * TRACK_PITCH
 
     def track(net, x):
@@ -63,7 +67,8 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         straps = [None] * (fingers + 1)
         for index, x in zip(range(1, fingers + 1, 2), sorted(drains[net])):
             y = track(net, x)
-            straps[index] = (min(0, y - 160), max(height, y + 160))
+            # every strap and stack runs to the far track, so that both nets carry equal metal
+            straps[index] = (min(0, far - 160), max(height, far + 160))
         rows[net] = kit.mos_row(draw, kind, w_um, l_um, fingers, x0, 0, straps)
         assert sorted(rows[net].columns[1::2]) == sorted(drains[net])
         for x in drains[net]:
@@ -82,11 +87,15 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         draw.mcon(post, bar)
         gate_net = "b" if net == "a" else "a"
         y = track(gate_net, post)
-        draw.rect("met1", post - kit.STRAP // 2, min(bar, y), post + kit.STRAP // 2, max(bar, y))
+        draw.rect("met1", post - kit.STRAP // 2, min(bar, far - 160), post + kit.STRAP // 2, max(bar, far + 160))
         draw.via1(post, y, horizontal=False)
 
     # tracks and the two crossovers
     double_crossover(kit, draw, crossing, extent, near, far)
+    screens = []
+    if shield:
+        for y in (bar + sign * (TRACK_GAP // 2), far + sign * TRACK_PITCH):
+            screens.append(draw.rect("met2", -extent, y - 150, extent, y + 150))
 
     # sources: via1 on each source strap and a Metal2 bar over them
     middle = height // 2
@@ -114,8 +123,10 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         ports["sb"] = Port("sb", "met2", bars["b"])
     else:
         ports["s"] = Port("s", "met2", bars["a"] + bars["b"])
+    if screens:
+        ports["shield"] = [Port("shield", "met2", box) for box in screens]
     geometry = {"rows": rows, "near": near, "far": far, "drains": drains, "middle": middle, "inner": inner,
-                "crossing": crossing}
+                "crossing": crossing, "extent": extent}
     return Component(name, cell, spice, ports, geometry=geometry)
 
 

@@ -76,6 +76,10 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         draw.via2(x, y_via)
         draw.rect("met3", x - kit.M3_TRACK // 2, near - 165, x + kit.M3_TRACK // 2, far + 165)
 
+    # Metal2 shields on both sides of the drain tracks, for the caller to tie to the ring, so
+    # that nothing around sees the two drain nets in their two roles
+    shields = [draw.rect("met2", -extent, y - 150, extent, y + 150) for y in (near - TRACK_PITCH, far + TRACK_PITCH)]
+
     # sources: via1 on every source strap and a Metal2 bar across the row
     sources = [x for index, x in enumerate(columns) if straps[index] is None]
     middle = height // 2
@@ -114,6 +118,7 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         "gb": Port("gb", "met2", kdb.Box(extent - 400, gate_far - half_track, extent, gate_far + half_track)),
         "s": Port("s", "met2", kdb.Box(sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)),
         "b": [Port("b", "li", box) for box in leads],
+        "shield": [Port("shield", "met2", box) for box in shields],
     }
     component = Component(name, cell, spice, ports)
     component.geometry = {"row": row, "trunk": trunk, "near": near, "far": far, "gate_near": gate_near,
