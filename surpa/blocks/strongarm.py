@@ -6,6 +6,7 @@ from surpa import templates
 from surpa.component import Component, Port
 from surpa.primitives.cross import cross_coupled_pair, least_drain_x
 from surpa.primitives.pair import interdigitated_pair
+from surpa.primitives.routing import SHIELD_GAP
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 RING_MARGIN = 300
@@ -76,10 +77,10 @@ def layout(kit, devices, name="strongarm"):
         draw.rect("met2", ring_side - 185, shield.bottom, -ring_side + 185, shield.top)
         for x in (ring_side, -ring_side):
             draw.via1(x, (shield.bottom + shield.top) // 2)
-    # tail trunks stand under the pair's p and q landings, clear of the gate tracks' bridges
-    landing = geometry["trunk"]
-    draw.rect("met2", -landing - 185, tail_bar - 150, landing + 185, tail_bar + 150)
-    for x in (-landing, landing):
+    # tail trunks beside the clock trunk
+    tail_trunk = 165 + kit.rule("m3.2") + kit.M3_TRACK // 2 + 5
+    draw.rect("met2", -max(tail_trunk, tail_drains[-1]) - 185, tail_bar - 150, max(tail_trunk, tail_drains[-1]) + 185, tail_bar + 150)
+    for x in (-tail_trunk, tail_trunk):
         draw.via2(x, tail_bar)
         draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - 165, x + kit.M3_TRACK // 2, pair_middle + 165)
         draw.via2(x, pair_middle)
@@ -111,7 +112,7 @@ def layout(kit, devices, name="strongarm"):
         draw.via2(x, n_middle)
 
     # middle region between the latches: xp and xq buses, then the p and q stubs
-    bus = n_y + latch_nmos.geometry["far"] + 460 + 700
+    bus = n_y + latch_nmos.geometry["far"] + SHIELD_GAP + 700
     stub = bus + 460
     p_y = stub + 800
     p_height = kit.nm(latch_p.w_um)
@@ -133,7 +134,7 @@ def layout(kit, devices, name="strongarm"):
     reset_width = kit.row_width(reset.l_um, 2)
     reset_right = p_rows["a"].x0 - rule("difftap.3")
     reset_left = reset_right - reset_width
-    clk_track = p_y + latch_pmos.geometry["far"] + 2 * 460
+    clk_track = p_y + latch_pmos.geometry["far"] + SHIELD_GAP + 460
     tap_bottom = clk_track + 160 + 300
     inverter_width = kit.row_width(inverter_p.l_um, 1)
     inverter_left = reset_left - rule("difftap.3") - inverter_width
@@ -213,8 +214,8 @@ def layout(kit, devices, name="strongarm"):
 
     # outer ring around everything, vss on it
     content = top.bbox()
-    content_inner = kdb.Box(_grid(content.left - OUTER_MARGIN), m7.y0 - 600, _grid(content.right + OUTER_MARGIN),
-                            _grid(content.top + OUTER_MARGIN))
+    half = _grid(max(-content.left, content.right) + OUTER_MARGIN)
+    content_inner = kdb.Box(-half, m7.y0 - 600, half, _grid(content.top + OUTER_MARGIN))
     outer_ring = kit.ring(draw, content_inner, "p")
     for x in m7.columns[0::2]:
         draw.rect("met1", x - kit.STRAP // 2, content_inner.bottom - 10, x + kit.STRAP // 2, m7.strap[1])
@@ -278,14 +279,15 @@ def _check_devices(name, devices):
 
 
 def _tap_strip(kit, draw, box):
-    """An n+ tap strip with contacts, li and Metal1 along its length."""
+    """An n+ tap strip with contacts, li and Metal1 along its length, centred on it."""
     draw.rect("tap", box.left, box.bottom, box.right, box.top)
     enclosure = kit.rule("nsd.5a")
     draw.rect("nsdm", box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
     draw.rect("li", box.left, box.bottom, box.right, box.top)
     draw.rect("met1", box.left, box.bottom, box.right, box.top)
     y = (box.bottom + box.top) // 2
-    for x in range(box.left + 200, box.right - 200 - kit.CONTACT + 1, kit.CONTACT_PITCH):
-        draw.centred("licon", x + kit.CONTACT // 2, y, kit.CONTACT, kit.CONTACT)
-    for x in range(box.left + 200, box.right - 200 - kit.rule("ct.1") + 1, kit.MCON_PITCH):
-        draw.centred("mcon", x + kit.rule("ct.1") // 2, y, kit.rule("ct.1"), kit.rule("ct.1"))
+    length = box.right - box.left
+    for offset in kit.spread(length, kit.CONTACT, kit.CONTACT_PITCH):
+        draw.centred("licon", box.left + offset, y, kit.CONTACT, kit.CONTACT)
+    for offset in kit.spread(length, kit.rule("ct.1"), kit.MCON_PITCH):
+        draw.centred("mcon", box.left + offset, y, kit.rule("ct.1"), kit.rule("ct.1"))

@@ -335,21 +335,22 @@ def ring(drawing, box, kind, width=None):
     ]
     for ax, ay, bx, by, horizontal in sides:
         length = (bx - ax) if horizontal else (by - ay)
-        for offset in _spread(length, CONTACT, CONTACT_PITCH):
+        for offset in spread(length, CONTACT, CONTACT_PITCH):
             x, y = (ax + offset, ay) if horizontal else (ax, ay + offset)
             drawing.centred("licon", x, y, CONTACT, CONTACT)
-        for offset in _spread(length, rule("ct.1"), MCON_PITCH):
+        for offset in spread(length, rule("ct.1"), MCON_PITCH):
             x, y = (ax + offset, ay) if horizontal else (ax, ay + offset)
             drawing.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
     return outer
 
 
-def _spread(length, size, pitch):
+def spread(length, size, pitch):
     """Centres of cuts of SIZE at PITCH filling LENGTH, kept 0.1 um from both ends."""
     usable = length - 200
     if usable < size:
         return []
     count = (usable - size) // pitch + 1
     span = (count - 1) * pitch
+    # centred exactly where LENGTH is a multiple of 10 nm, as on every mirrored side
     start = (length - span) // 2 // GRID * GRID
     return [start + index * pitch for index in range(count)]

@@ -4,11 +4,9 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
-from surpa.primitives.routing import BRIDGE_OFFSET, double_crossover, track_of
+from surpa.primitives.routing import BRIDGE_OFFSET, SHIELD_GAP, double_crossover, track_of
 
 TRACK_PITCH = 460
-# the tracks keep well above the sources, which may be a mirror pair of nets themselves
-TRACK_GAP = 900
 STACK = 250
 # a Metal3 bridge must clear the clock trunk on the axis
 CLEAR_OF_AXIS = BRIDGE_OFFSET + 165 + 300 + 150
@@ -55,7 +53,7 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
               "b": [inner + 2 * index * pitch for index in range(units)]}
     sign = 1 if side == "top" else -1
     bar = height + kit.GATE_GAP + kit.BAR // 2 if side == "top" else -kit.GATE_GAP - kit.BAR // 2
-    near = bar + sign * TRACK_GAP
+    near = bar + sign * (450 + SHIELD_GAP)
     far = near + sign * TRACK_PITCH
 
     def track(net, x):
@@ -94,7 +92,7 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     double_crossover(kit, draw, crossing, extent, near, far)
     screens = []
     if shield:
-        for y in (bar + sign * (TRACK_GAP // 2), far + sign * TRACK_PITCH):
+        for y in (bar + sign * 450, far + sign * SHIELD_GAP):
             screens.append(draw.rect("met2", -extent, y - 150, extent, y + 150))
 
     # sources: via1 on each source strap and a Metal2 bar over them

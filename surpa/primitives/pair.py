@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
-from surpa.primitives.routing import BRIDGE_OFFSET, double_crossover, track_of
+from surpa.primitives.routing import BRIDGE_OFFSET, SHIELD_GAP, double_crossover
 
 TRACK_PITCH = 460
 # the p and q trunks land beyond the Metal3 bridges
@@ -39,7 +39,8 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     unit = 2 * pitch
 
     # drain tracks above the row, gate tracks below it
-    near, far = height + 800, height + 800 + TRACK_PITCH
+    near = height + 400 + SHIELD_GAP
+    far = near + TRACK_PITCH
     gate_near = -kit.GATE_GAP - kit.BAR // 2 - 465
     gate_far = gate_near - TRACK_PITCH
     least = pair_crossing(kit, l_um, fingers)
@@ -78,7 +79,7 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
 
     # Metal2 shields on both sides of the drain tracks, for the caller to tie to the ring, so
     # that nothing around sees the two drain nets in their two roles
-    shields = [draw.rect("met2", -extent, y - 150, extent, y + 150) for y in (near - TRACK_PITCH, far + TRACK_PITCH)]
+    shields = [draw.rect("met2", -extent, y - 150, extent, y + 150) for y in (near - SHIELD_GAP, far + SHIELD_GAP)]
 
     # sources: via1 on every source strap and a Metal2 bar across the row
     sources = [x for index, x in enumerate(columns) if straps[index] is None]
@@ -88,15 +89,16 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     draw.rect("met2", sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)
 
     # unit gates: one bar under each unit, contacted under its drain, down past both gate
-    # tracks, which cross over like the drain tracks
+    # tracks (ga near, gb far), so that every gate strap carries equal metal; the inputs are
+    # driven from low impedance, so their tracks need no crossover
     for index in range(2 * units):
         first = dummies + 2 * index
         x = row.columns[first + 1]
         y_bar = kit.gate_bar(draw, row, first, first + 1, "bottom", contacts=[x], metal=[x])
-        net = "a" if index % 2 == 0 else "b"
         draw.rect("met1", x - kit.STRAP // 2, gate_far - 160, x + kit.STRAP // 2, y_bar)
-        draw.via1(x, track_of(net, x, crossing, gate_near, gate_far), horizontal=False)
-    double_crossover(kit, draw, crossing, extent, gate_near, gate_far)
+        draw.via1(x, gate_near if index % 2 == 0 else gate_far, horizontal=False)
+    for y in (gate_near, gate_far):
+        draw.rect("met2", -extent, y - kit.TRACK // 2, extent, y + kit.TRACK // 2)
 
     # dummies: gates contacted above the row just past its ends, clear of the drain tracks'
     # ends, and led out on li

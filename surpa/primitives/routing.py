@@ -1,6 +1,8 @@
 """Routing shared by the primitives."""
 
 BRIDGE_OFFSET = 400
+# a shield keeps this far from the tracks it screens, centre to centre, to load them lightly
+SHIELD_GAP = 460
 
 
 def double_crossover(kit, draw, crossing, extent, near, far):

@@ -1,0 +1,3 @@
+kit = "sky130"
+[strongarm
+input = { w_um = 1.5
