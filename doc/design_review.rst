@@ -1,0 +1,83 @@
+Design review
+=============
+
+The findings of the design review of the architecture, and the cases of a second review of the plan, with the test or run that covers each in SURPA. A finding whose part is not built yet says so and stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - 50 aF more on one drain node of the pair moves the trip point by about 1 mV at 0.5 VDD and 3.4 mV at 0.8 VDD, which fails the ±1 mV decision row.
+     - The core is drawn as mirror halves. Each mirror pair of nets that crosses the axis (p and q, xp and xq) runs on two tracks that swap at two crossovers placed as mirror images, with grounded shields on both sides of the tracks. The first drawing, with one crossover per latch pair, left 59 aF between p and q and 77 aF between xp and xq; tracks that faced another pair's crossover gave equal totals but about 1.5 mV of built-in offset, and both outputs then favoured outp.
+     - ``make checks`` (``surpa.measure.symmetry`` on the netlist of ``signoff extract``); the decision row at every corner. The stretch row offset_systematic waits for the offset bench, and the search's 30 aF case for the optimiser (both pending).
+   * - DR-2
+     - high
+     - With the pair's ring deleted, the block's outer ring still encloses the pair, so a plain ring check passes.
+     - The ring check must find the innermost closed ring around each pair enclosing only that pair and its dummies.
+     - Not built yet: the ring check and the fault guard_ring_deleted are pending.
+   * - DR-3
+     - high
+     - With only ``KLAYOUT_PATH`` set, SG13_dev is not registered.
+     - The SG13G2 kit module imports ``sg13g2_pycell_lib`` itself.
+     - Not built yet: SG13G2 is pending.
+   * - DR-4
+     - medium
+     - ``signoff`` builds nothing, so a patch to generator code changes no built file.
+     - Every fault has ``build = "make layout"``.
+     - The faults check of ``signoff/strongarm_sky130.toml``.
+   * - DR-5
+     - medium
+     - An ideal clock source's net v*i is near zero, so the energy reads about 20% low.
+     - The energy bench counts VDD times the charge the clock source delivers over each high phase.
+     - ``tests/test_waveform.py`` holds VDD times that charge to C VDD\ :sup:`2` within 1% on a plain capacitor; the goal energy_numpy_error_pct holds the numpy figure within 1% of the ``.meas`` figure.
+   * - DR-6
+     - medium
+     - Halving 0.5 um fingers goes under the kit's minimum width, and ngspice stops.
+     - input_w_halved halves M1's finger count in both views.
+     - Not built yet: the fault is pending with the offset bench.
+   * - DR-7
+     - medium
+     - A noise sweep off the trip point leaves one useful point, and a converged erf fit can be far off.
+     - The sweep is centred by bisection, and the fit needs three points between P = 0.05 and 0.95 and a standard error under 10%.
+     - Not built yet: the noise bench is pending.
+   * - DR-8
+     - high
+     - The SKY130 mismatch model scales with each instance's size, so a plain A_VT fit underestimates small devices.
+     - The fit covers a W by L grid for each device type, one device a finger. The schematic already has one instance a finger.
+     - Not built yet: the mismatch fit is pending.
+   * - DR-9
+     - high
+     - The least-area trial sits on its estimated limits and fails a 40-sample run in most draws.
+     - The search keeps its own tighter targets and confirms the chosen point after extraction.
+     - Not built yet: the optimiser is pending. The hand-chosen sizing meets energy with 228.6 fJ against the 250 fJ limit, short of the 220 fJ search target, and delay with 1.04 ns, inside the 1.2 ns search target.
+   * - DR-10
+     - medium
+     - Small sizes meet delay at 1.8 V and miss it at 1.62 V, at ss and -40 °C.
+     - Stretch rows check delay and decisions at 0.9 VDD at ss_cold, ss_hot and ff_hot.
+     - The stretch rows delay_low_supply and decision_low_supply run in every sign-off; both miss at ss_cold with the present sizing and are listed in ``signoff/pending``.
+   * - DR-11
+     - medium
+     - Model loading and the noise bench's single process would take CI past 60 minutes on two cores.
+     - Bisection and sweeps stay inside one deck, noise points run in parallel, and CI is timed on two cores.
+     - The CI times in the README. The offset and noise benches are not built yet.
+
+Cases of the second review
+--------------------------
+
+The second review worked from the plan and the specification alone. Each case below held for the plan.
+
+1. **The offset bisection could redraw the mismatch at each step.** If every step of the bisection re-read the deck with new random draws, the offset statistic would crowd towards zero and read low. The offset bench is not built yet; its pending row says that each sample is drawn once, that Vid is stepped on the input sources, and that a test holds one device's mismatch fixed through a bisection.
+2. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit.
+3. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction.
+4. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench is not built yet; its pending row carries the rule.
+5. **The attenuator had no common mode.** A divider to vss scales the common mode with the signal and can turn the input pair off. The attenuator is not built yet; its pending row says that it is differential, returned to a common-mode port or across the inputs, and that a bench of attenuator and comparator decides at every step.

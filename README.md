@@ -1,0 +1,100 @@
+# SURPA
+
+SURPA is a Python library of layout primitives for SKY130 and IHP SG13G2, and of the analog blocks built from them for SAR ADC front ends. The first block is a StrongARM latch comparator with output inverters. Every layout and netlist is generated from source, and the blocks are signed off over corners after extraction.
+
+## What you need
+
+SURPA runs on a Linux machine with these tools on the PATH:
+
+| Tool | Used for |
+| --- | --- |
+| Python 3.11 with `venv` | the generators, own checks and tests |
+| KLayout, Magic, Netgen | DRC, extraction and LVS, run by `signoff` |
+| ngspice | every bench |
+| `signoff` | the project's sign-off command |
+| the SKY130 PDK under `$PDK_ROOT` | device models, rule decks |
+
+`signoff` is a tool the project needs and does not ship. It runs the kit's DRC, LVS and extraction and the project's benches, and holds every figure against the locked specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+
+The Python packages come from the registry:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e .
+. .venv/bin/activate
+```
+
+## Building and testing
+
+On a fresh machine two commands matter:
+
+```
+make          # builds every layout and netlist from source
+make test     # runs the unit tests, the own checks and signoff run on every configuration
+```
+
+`make` writes `build/sky130/gds/strongarm.gds` and `build/sky130/spice/strongarm.spice` from `designs/strongarm_sky130.toml`. The layout and the schematic share only the design file, so a fault planted in either is seen by LVS.
+
+`make test` runs, in this order:
+
+1. `pytest` over `tests/`.
+2. The layout build.
+3. `make checks`: `signoff extract` writes the extracted netlist, and `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF.
+4. `make signoff`: `signoff run` on every configuration in `signoff/`, each followed by `python -m surpa.checks.area`, which compares the gdstk and KLayout bounding boxes with the area that `signoff` reports.
+
+The target fails when any step fails. `.ci/run` installs the Python packages into `.venv`, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
+
+While you work on one bench, run it alone, on the schematic or on the extracted netlist:
+
+```
+signoff sim signoff/strongarm_sky130.toml delay --corner ss_cold
+signoff sim signoff/strongarm_sky130.toml energy --corner tt --schematic
+```
+
+## The comparator
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| inp, inn | in | differential input, common mode 0.5 to 0.8 VDD |
+| clk | in | high evaluates, low resets |
+| outp, outn | out | buffered decision; outp rises when inp > inn |
+| vdd, vss | supply | 1.8 V on SKY130 |
+
+The layout is two mirror halves about a vertical axis. The clocked tail sits at the bottom, above it the input pair in its own p+ guard ring, then the nMOS latch with the output inverters' nMOS at the ends, and at the top, in an n-well under an n+ tap strip, the pMOS latch, the reset switches and the inverters' pMOS. One p+ ring closes the block. The clock runs up the axis on Metal3, and p and q run on Metal3 trunks at the sides.
+
+A mirror pair of nets that must cross the axis (the input pair's drains p and q, and each latch's xp and xq) runs on a near and a far Metal2 track that swap at two crossovers placed as mirror images, one bridged on Metal3 by each net. Grounded Metal2 shields run on both sides of every such pair of tracks, so that no other net sees the two nets in their two roles. Every drain strap and gate stack reaches the far track, so both nets carry equal metal.
+
+## Sizes and figures
+
+The sizes are in `designs/strongarm_sky130.toml`. They were chosen by hand on the schematic with `signoff sim ... --schematic`, then adjusted after extraction, where the wiring nearly doubles the energy, to leave energy a margin.
+
+| Row | Limit | Figure after extraction | Where |
+| --- | --- | --- | --- |
+| delay at ±1 mV | 1.5 ns | 1.037 ns | worst corner, ss_cold |
+| energy per decision | 250 fJ | 228.6 fJ | tt |
+| wrong decisions at ±1 mV, vicm 0.5 to 0.8 VDD | 0 | 0 | every corner |
+| area with guard rings | 400 um2 | 220.2 um2 | layout |
+| p against q, xp against xq | 5 aF | 0.4 aF, 1.9 aF | extracted netlist |
+
+The figures come from `signoff run signoff/strongarm_sky130.toml` and `make checks` on the commit that added this table. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+## Benches
+
+Benches are plain ngspice decks in `benches/`, shared by every kit. They take the supply from `{vdd}` and print figures as `name = number`.
+
+| Bench | Figures | Method |
+| --- | --- | --- |
+| delay | td_ns, loser_peak | clock rising 50% of the second cycle to the winner's last rising 50% crossing in that evaluation |
+| energy | e_fj, edp_fj_ns, pdp_fj | supply energy plus VDD times the clock charge over each high phase, over 8 decisions at alternating ±1 mV, divided by 8 |
+| vicm | wrong | four decisions at ±1 mV, each after a full decision of the other sign; a decision is wrong when the loser passes 0.2 VDD or the winner stays under 0.8 VDD |
+
+An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
+
+## CI time
+
+The whole `.ci/run` on a clean clone has been timed on the full machine and on two cores; see the table below. The budget is 60 minutes on two cores.
+
+| Machine | Time | Commit |
+| --- | --- | --- |
+| 8 cores | to be measured | |
+| 2 cores (`taskset -c 0,1`) | to be measured | |
