@@ -74,10 +74,9 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-The second review worked from the plan and the specification alone. Each case below held for the plan.
+The second review worked from the plan and the specification alone. The cases below held for the plan. A further case, that ngspice's ``reset`` would redraw the mismatch at every bisection step, did not hold in this flow: in one ``signoff sim --samples 2`` run of a probe deck on the schematic, the threshold of one input finger read 0.695029 V before ``alterparam`` and ``reset`` and 0.695044 V after them (the bias had moved), against 0.670663 V in the other sample.
 
-1. **The offset bisection could redraw the mismatch at each step.** If every step of the bisection re-read the deck with new random draws, the offset statistic would crowd towards zero and read low. The offset bench is not built yet; its pending row says that each sample is drawn once, that Vid is stepped on the input sources, and that a test holds one device's mismatch fixed through a bisection.
-2. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit.
-3. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction.
-4. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench is not built yet; its pending row carries the rule.
-5. **The attenuator had no common mode.** A divider to vss scales the common mode with the signal and can turn the input pair off. The attenuator is not built yet; its pending row says that it is differential, returned to a common-mode port or across the inputs, and that a bench of attenuator and comparator decides at every step.
+1. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit.
+2. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction.
+3. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench is not built yet; its pending row carries the rule.
+4. **The attenuator had no common mode.** A divider to vss scales the common mode with the signal and can turn the input pair off. The attenuator is not built yet; its pending row says that it is differential, returned to a common-mode port or across the inputs, and that a bench of attenuator and comparator decides at every step.

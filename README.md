@@ -92,9 +92,9 @@ An ideal clock source takes back on its falling edge what it gave on the rising 
 
 ## CI time
 
-The whole `.ci/run` on a clean clone has been timed on the full machine and on two cores; see the table below. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bin/time`, including the installation of the Python packages. The budget is 60 minutes on two cores.
 
-| Machine | Time | Commit |
+| Machine | Wall time | Commit |
 | --- | --- | --- |
-| 8 cores | to be measured | |
-| 2 cores (`taskset -c 0,1`) | to be measured | |
+| 8 cores | 1 min 32 s | 6459f0e |
+| 2 cores (`taskset -c 0,1`) | 2 min 17 s | 6459f0e |
