@@ -18,7 +18,7 @@ Findings of the first review
    * - DR-1
      - high
      - 50 aF more on one drain node of the pair moves the trip point by about 1 mV at 0.5 VDD and 3.4 mV at 0.8 VDD, which fails the ±1 mV decision row.
-     - The core is drawn as mirror halves. Each mirror pair of nets that crosses the axis (p and q, xp and xq) runs on two tracks that swap at two crossovers placed as mirror images, with grounded shields on both sides of the tracks. The first drawing, with one crossover per latch pair, left 59 aF between p and q and 77 aF between xp and xq; tracks that faced another pair's crossover gave equal totals but about 1.5 mV of built-in offset, and both outputs then favoured outp.
+     - The core is drawn as mirror halves. Each mirror pair of nets that crosses the axis (p and q, xp and xq) runs on two tracks that swap at two crossovers placed as mirror images, with grounded shields on both sides of the tracks. The first drawing, with one crossover per latch pair, left 59 aF between p and q and 77 aF between xp and xq (``signoff extract`` at commit f0e49b2); tracks that faced another pair's crossover gave equal totals but a built-in offset between 1 and 2 mV, so every -1 mV decision went to outp (``signoff run`` and ``signoff sim delay`` at commit bd7ac4b). The shielded drawing leaves 0.4 aF and 1.9 aF (``make checks`` at commit 9eff0bb).
      - ``make checks`` (``surpa.measure.symmetry`` on the netlist of ``signoff extract``); the decision row at every corner. The stretch row offset_systematic waits for the offset bench, and the search's 30 aF case for the optimiser (both pending).
    * - DR-2
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - high
      - The least-area trial sits on its estimated limits and fails a 40-sample run in most draws.
      - The search keeps its own tighter targets and confirms the chosen point after extraction.
-     - Not built yet: the optimiser is pending. The hand-chosen sizing meets energy with 228.6 fJ against the 250 fJ limit, short of the 220 fJ search target, and delay with 1.04 ns, inside the 1.2 ns search target.
+     - Not built yet: the optimiser is pending. The hand-chosen sizing meets energy with 228.6 fJ against the 250 fJ limit, short of the 220 fJ search target, and delay with 1.04 ns, inside the 1.2 ns search target (``signoff run`` at commit 9eff0bb).
    * - DR-10
      - medium
      - Small sizes meet delay at 1.8 V and miss it at 1.62 V, at ss and -40 °C.
@@ -76,7 +76,7 @@ Cases of the second review
 
 The second review worked from the plan and the specification alone. The cases below held for the plan. A further case, that ngspice's ``reset`` would redraw the mismatch at every bisection step, did not hold in this flow: in one ``signoff sim --samples 2`` run of a probe deck on the schematic, the threshold of one input finger read 0.695029 V before ``alterparam`` and ``reset`` and 0.695044 V after them (the bias had moved), against 0.670663 V in the other sample.
 
-1. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit.
-2. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction.
+1. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic of the first sizing (``signoff sim --schematic``) the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit (``signoff run`` at commit 9eff0bb).
+2. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction (``signoff run`` at commit 9eff0bb); the schematic runs of the first sizing read 0 as well, so the case did not show at these sizes.
 3. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench is not built yet; its pending row carries the rule.
 4. **The attenuator had no common mode.** A divider to vss scales the common mode with the signal and can turn the input pair off. The attenuator is not built yet; its pending row says that it is differential, returned to a common-mode port or across the inputs, and that a bench of attenuator and comparator decides at every step.

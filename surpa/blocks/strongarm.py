@@ -119,7 +119,6 @@ def layout(kit, devices, name="strongarm"):
 
     # pMOS latch: crossover above it, sources to the tap strip
     top.insert(kdb.CellInstArray(latch_pmos.cell.cell_index(), kdb.Trans(0, p_y)))
-    p_box = latch_pmos.cell.bbox().moved(0, p_y)
     for x in (-inner_drain, inner_drain):
         draw.rect("met1", x - kit.STRAP // 2, n_y + n_height // 2, x + kit.STRAP // 2, p_y + p_height // 2)
         draw.via1(x, bus)

@@ -76,7 +76,7 @@ The sizes are in `designs/strongarm_sky130.toml`. They were chosen by hand on th
 | area with guard rings | 400 um2 | 220.2 um2 | layout |
 | p against q, xp against xq | 5 aF | 0.4 aF, 1.9 aF | extracted netlist |
 
-The figures come from `signoff run signoff/strongarm_sky130.toml` and `make checks` on the commit that added this table. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The figures come from `signoff run signoff/strongarm_sky130.toml` and `make checks` at commit 9eff0bb, whose design and layout code are unchanged up to the CI runs timed below, which printed the same figures. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Benches
 
