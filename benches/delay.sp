@@ -1,6 +1,8 @@
 * StrongARM delay at one input difference
 .param vdd=1.8 vid=0.001 vicm_frac=0.5
-.param period=4n edge=50p
+* largest time step: the coarsest of 5, 10, 20 and 50 ps that keeps td_ns and
+* loser_peak within 1% of a 2 ps run (python -m surpa.measure.timestep)
+.param period=4n edge=50p tstep=10p
 
 Xdut inp inn clk outp outn vdd vss strongarm
 Vdd vdd 0 {vdd}
@@ -16,7 +18,7 @@ Cloadn outn 0 10f
 Bwin win 0 v = sel * v(outp) + (1 - sel) * v(outn)
 Blose lose 0 v = (1 - sel) * v(outp) + sel * v(outn)
 
-.tran 2p {3*period}
+.tran {tstep} {3*period} 0 {tstep}
 
 * time the second cycle; the first rising clock edge is discarded
 .meas tran tclk when v(clk)={vdd/2} rise=2

@@ -1,6 +1,8 @@
 * StrongARM energy per decision over 8 decisions at alternating input
 .param vdd=1.8 vid=0.001 vicm_frac=0.5
-.param period=4n edge=50p
+* largest time step: the coarsest of 5, 10, 20 and 50 ps that keeps every figure
+* within 1% of a 2 ps run (python -m surpa.measure.timestep)
+.param period=4n edge=50p tstep=20p
 
 Xdut inp inn clk outp outn vdd vss strongarm
 Vdd vdd 0 {vdd}
@@ -15,7 +17,7 @@ Cloadn outn 0 10f
 Vinp inp 0 pulse({vicm-vstep} {vicm+vstep} {1.25*period} {edge} {edge} {period-edge} {2*period})
 Vinn inn 0 pulse({vicm+vstep} {vicm-vstep} {1.25*period} {edge} {edge} {period-edge} {2*period})
 
-.tran 2p {9.5*period}
+.tran {tstep} {9.5*period} 0 {tstep}
 
 * time decisions 2 to 9; outp wins the even ones and outn the odd ones
 .meas tran tclk2 when v(clk)={vdd/2} rise=2

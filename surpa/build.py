@@ -6,6 +6,10 @@ from pathlib import Path
 
 from surpa import design, kit as kits
 from surpa.blocks import strongarm
+from surpa.mirror import flat_copy
+
+# cells whose flat copy and mirror image are extracted with wire resistance for the RC offset check
+RC_CHECKED = ("strongarm",)
 
 
 def build(kit_name, out, design_dir=Path("designs")):
@@ -18,13 +22,28 @@ def build(kit_name, out, design_dir=Path("designs")):
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for name, devices in cells.items():
-        text = strongarm.netlist(kit, devices, name, design_file=str(path))
-        (out / "spice" / f"{name}.spice").write_text(text)
-        print(f"wrote {out / 'spice' / (name + '.spice')}")
-        if hasattr(strongarm, "layout"):
-            component = strongarm.layout(kit, devices, name)
-            component.cell.layout().write(str(out / "gds" / f"{name}.gds"))
-            print(f"wrote {out / 'gds' / (name + '.gds')} ({component.area_um2:.1f} um2)")
+        _write_netlist(out, name, strongarm.netlist(kit, devices, name, design_file=str(path)))
+        component = strongarm.layout(kit, devices, name)
+        _write_layout(out, name, component.owner)
+
+        # flat copy and mirror image for the RC offset check, each with its own schematic
+        if name in RC_CHECKED:
+            for copy, mirror in ((f"{name}_rc", False), (f"{name}_mirror", True)):
+                _write_netlist(out, copy, strongarm.netlist(kit, devices, copy, design_file=str(path)))
+                _write_layout(out, copy, flat_copy(component.cell, copy, mirror))
+
+
+def _write_netlist(out, name, text):
+    path = out / "spice" / f"{name}.spice"
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+def _write_layout(out, name, layout):
+    path = out / "gds" / f"{name}.gds"
+    layout.write(str(path))
+    box = layout.cell(name).dbbox()
+    print(f"wrote {path} ({box.width() * box.height():.1f} um2)")
 
 
 def main(argv=None):

@@ -6,11 +6,8 @@ from surpa import templates
 from surpa.component import Component, Port
 from surpa.primitives.cross import cross_coupled_pair, least_drain_x
 from surpa.primitives.pair import interdigitated_pair
-from surpa.primitives.routing import SHIELD_GAP
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
-RING_MARGIN = 300
-OUTER_MARGIN = 510
 
 
 def netlist(kit, devices, name="strongarm", design_file=""):
@@ -30,7 +27,7 @@ def layout(kit, devices, name="strongarm"):
     """
     _check_devices(name, devices)
     ly = kdb.Layout()
-    ly.dbu = 0.001
+    ly.dbu = kit.DATABASE_UNIT
     top = ly.create_cell(name)
     draw = kit.Drawing(top)
     rule = kit.rule
@@ -44,7 +41,7 @@ def layout(kit, devices, name="strongarm"):
     clk_bar = kit.gate_bar(draw, m7, 0, tail.fingers - 1, "top", contacts=[0], metal=[0])
     draw.via1(0, clk_bar)
     draw.via2(0, clk_bar)
-    tail_bar = clk_bar + 500
+    tail_bar = clk_bar + kit.TAIL_BAR_OFFSET
     tail_drains = m7.columns[1::2]
     for x in tail_drains:
         draw.rect("met1", x - kit.STRAP // 2, m7.strap[1], x + kit.STRAP // 2, tail_bar)
@@ -57,39 +54,40 @@ def layout(kit, devices, name="strongarm"):
     pair = interdigitated_pair(kit, ly, f"{name}_input_pair", pair_size.w_um, pair_size.l_um, pair_size.fingers,
                                pair_size.dummies, "n")
     pair_box = pair.cell.bbox()
-    ring_bottom = tail_bar + 150 + 300
-    ring_width = kit.CONTACT + 2 * rule("licon.7")
-    pair_y = _grid(ring_bottom + ring_width + RING_MARGIN - pair_box.bottom)
+    ring_bottom = tail_bar + kit.M2_BAR // 2 + kit.RING_MARGIN
+    ring_width = kit.TAP_WIDTH
+    pair_y = _grid(ring_bottom + ring_width + kit.RING_MARGIN - pair_box.bottom)
     top.insert(kdb.CellInstArray(pair.cell.cell_index(), kdb.Trans(0, pair_y)))
-    inner = pair_box.moved(0, pair_y).enlarged(RING_MARGIN, RING_MARGIN)
+    inner = pair_box.moved(0, pair_y).enlarged(kit.RING_MARGIN, kit.RING_MARGIN)
     pair_ring = kit.ring(draw, inner, "p")
     geometry = pair.geometry
     for port in pair.ports["b"]:
         box = port.box.moved(0, pair_y)
         if box.left < 0:
-            draw.rect("li", inner.left - 10, box.bottom, box.right, box.top)
+            draw.rect("li", inner.left - kit.RING_OVERLAP, box.bottom, box.right, box.top)
         else:
-            draw.rect("li", box.left, box.bottom, inner.right + 10, box.top)
+            draw.rect("li", box.left, box.bottom, inner.right + kit.RING_OVERLAP, box.top)
     pair_middle = pair_y + geometry["middle"]
     ring_side = (inner.left + pair_ring.left) // 2
     for port in pair.ports["shield"]:
         shield = port.box.moved(0, pair_y)
-        draw.rect("met2", ring_side - 185, shield.bottom, -ring_side + 185, shield.top)
+        draw.rect("met2", ring_side - kit.WIRE_END, shield.bottom, -ring_side + kit.WIRE_END, shield.top)
         for x in (ring_side, -ring_side):
             draw.via1(x, (shield.bottom + shield.top) // 2)
     # tail trunks beside the clock trunk
-    tail_trunk = 165 + kit.rule("m3.2") + kit.M3_TRACK // 2 + 5
-    draw.rect("met2", -max(tail_trunk, tail_drains[-1]) - 185, tail_bar - 150, max(tail_trunk, tail_drains[-1]) + 185, tail_bar + 150)
+    tail_trunk = _grid(kit.M3_PAD_HALF + rule("m3.2") + kit.M3_TRACK // 2)
+    tail_end = max(tail_trunk, tail_drains[-1]) + kit.WIRE_END
+    draw.rect("met2", -tail_end, tail_bar - kit.M2_BAR // 2, tail_end, tail_bar + kit.M2_BAR // 2)
     for x in (-tail_trunk, tail_trunk):
         draw.via2(x, tail_bar)
-        draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - 165, x + kit.M3_TRACK // 2, pair_middle + 165)
+        draw.rect("met3", x - kit.M3_TRACK // 2, tail_bar - kit.M3_PAD_HALF, x + kit.M3_TRACK // 2, pair_middle + kit.M3_PAD_HALF)
         draw.via2(x, pair_middle)
 
     # nMOS latch: crossover above it, away from the pair's, sources to the p and q trunks
     latch_nmos = cross_coupled_pair(kit, ly, f"{name}_latch_n", latch_n.w_um, latch_n.l_um, latch_n.fingers, "n",
                                     side="top", split=True, drain_x=inner_drain, shield=True)
     n_box = latch_nmos.cell.bbox()
-    n_y = _grid(pair_ring.top + 300 - n_box.bottom)
+    n_y = _grid(pair_ring.top + kit.RING_MARGIN - n_box.bottom)
     top.insert(kdb.CellInstArray(latch_nmos.cell.cell_index(), kdb.Trans(0, n_y)))
     n_height = kit.nm(latch_n.w_um)
     latch_pmos = cross_coupled_pair(kit, ly, f"{name}_latch_p", latch_p.w_um, latch_p.l_um, latch_p.fingers, "p",
@@ -98,8 +96,8 @@ def layout(kit, devices, name="strongarm"):
     # p and q leave the pair on its trunks, then step out on Metal3 over the pair's ring to
     # trunks that clear both latches' crossover tracks
     landing = geometry["trunk"]
-    tracks_end = max(latch_nmos.geometry["extent"], latch_pmos.geometry["extent"]) + 185
-    trunk = _grid(max(landing, tracks_end + 600 + kit.M3_TRACK // 2))
+    tracks_end = max(latch_nmos.geometry["extent"], latch_pmos.geometry["extent"]) + kit.WIRE_END
+    trunk = _grid(max(landing, tracks_end + kit.TRUNK_CLEARANCE + kit.M3_TRACK // 2))
     step = pair_ring.top - ring_width // 2
     for sign in (-1, 1):
         draw.rect("met3", sign * landing - sign * kit.M3_TRACK // 2, step - kit.M3_TRACK // 2, sign * trunk + sign * kit.M3_TRACK // 2,
@@ -108,13 +106,13 @@ def layout(kit, devices, name="strongarm"):
     n_middle = n_y + latch_nmos.geometry["middle"]
     for port, x in (("sa", -trunk), ("sb", trunk)):
         box = latch_nmos.ports[port].box.moved(0, n_y)
-        draw.rect("met2", min(box.left, x - 185), box.bottom, max(box.right, x + 185), box.top)
+        draw.rect("met2", min(box.left, x - kit.WIRE_END), box.bottom, max(box.right, x + kit.WIRE_END), box.top)
         draw.via2(x, n_middle)
 
     # middle region between the latches: xp and xq buses, then the p and q stubs
-    bus = n_y + latch_nmos.geometry["far"] + SHIELD_GAP + 700
-    stub = bus + 460
-    p_y = stub + 800
+    bus = n_y + latch_nmos.geometry["far"] + kit.SHIELD_GAP + kit.SHIELD_TO_BUS
+    stub = bus + kit.TRACK_PITCH
+    p_y = stub + kit.STUB_TO_ROW
     p_height = kit.nm(latch_p.w_um)
 
     # pMOS latch: crossover above it, sources to the tap strip
@@ -125,7 +123,7 @@ def layout(kit, devices, name="strongarm"):
 
     # p and q trunks from the step up to the stubs
     for x in (-trunk, trunk):
-        draw.rect("met3", x - kit.M3_TRACK // 2, step - kit.M3_TRACK // 2, x + kit.M3_TRACK // 2, stub + 165)
+        draw.rect("met3", x - kit.M3_TRACK // 2, step - kit.M3_TRACK // 2, x + kit.M3_TRACK // 2, stub + kit.M3_PAD_HALF)
         draw.via2(x, stub)
 
     # reset switches S1 and S3 share a source; S3 sits next to the latch
@@ -133,8 +131,10 @@ def layout(kit, devices, name="strongarm"):
     reset_width = kit.row_width(reset.l_um, 2)
     reset_right = p_rows["a"].x0 - rule("difftap.3")
     reset_left = reset_right - reset_width
-    clk_track = p_y + latch_pmos.geometry["far"] + SHIELD_GAP + 460
-    tap_bottom = clk_track + 160 + 300
+    # the clock track runs beside the pMOS latch's outer shield
+    clk_track = p_y + latch_pmos.geometry["far"] + kit.SHIELD_GAP + kit.SHIELD_GAP
+    tap_bottom = clk_track + kit.TRACK // 2 + kit.RING_MARGIN
+    tap_reach = tap_bottom + kit.TAP_STRIP_OVERLAP
     inverter_width = kit.row_width(inverter_p.l_um, 1)
     inverter_left = reset_left - rule("difftap.3") - inverter_width
     halves = []
@@ -147,7 +147,7 @@ def layout(kit, devices, name="strongarm"):
         draw.via1(outer, stub)
         draw.rect("met1", drain - kit.STRAP // 2, bus, drain + kit.STRAP // 2, row.strap[1])
         draw.via1(drain, bus)
-        draw.rect("met1", source - kit.STRAP // 2, row.strap[0], source + kit.STRAP // 2, tap_bottom + 100)
+        draw.rect("met1", source - kit.STRAP // 2, row.strap[0], source + kit.STRAP // 2, tap_reach)
         # both gates on the clock, contacted over the outer column
         kit.gate_bar(draw, row, 0, 1, "top", contacts=[outer], metal=[outer])
         bar = row.y1 + kit.GATE_GAP + kit.BAR // 2
@@ -155,21 +155,22 @@ def layout(kit, devices, name="strongarm"):
         draw.via1(outer, clk_track)
         # p or q stub from the trunk to the outer column
         x_trunk = sign * trunk
-        draw.rect("met2", min(outer, x_trunk) - 185, stub - kit.TRACK // 2, max(outer, x_trunk) + 185, stub + kit.TRACK // 2)
+        draw.rect("met2", min(outer, x_trunk) - kit.WIRE_END, stub - kit.TRACK // 2, max(outer, x_trunk) + kit.WIRE_END,
+                  stub + kit.TRACK // 2)
         halves.append((sign, outer, drain))
 
     # clock track over the pMOS row, fed from the axis trunk
-    x_clk = max(abs(outer) for _, outer, _ in halves) + 185
+    x_clk = max(abs(outer) for _, outer, _ in halves) + kit.WIRE_END
     draw.rect("met2", -x_clk, clk_track - kit.TRACK // 2, x_clk, clk_track + kit.TRACK // 2)
     draw.via2(0, clk_track)
-    draw.rect("met3", -kit.M3_TRACK // 2, clk_bar - 165, kit.M3_TRACK // 2, clk_track + 165)
+    draw.rect("met3", -kit.M3_TRACK // 2, clk_bar - kit.M3_PAD_HALF, kit.M3_TRACK // 2, clk_track + kit.M3_PAD_HALF)
 
     # pMOS latch sources up to the tap strip through their outer columns, which also tie its
     # shield to vdd
     for net in "ab":
         row = p_rows[net]
         column = row.columns[0] if net == "a" else row.columns[-1]
-        draw.rect("met1", column - kit.STRAP // 2, row.strap[0] + p_y, column + kit.STRAP // 2, tap_bottom + 100)
+        draw.rect("met1", column - kit.STRAP // 2, row.strap[0] + p_y, column + kit.STRAP // 2, tap_reach)
         for port in latch_pmos.ports["shield"]:
             shield = port.box.moved(0, p_y)
             draw.via1(column, (shield.bottom + shield.top) // 2)
@@ -184,18 +185,19 @@ def layout(kit, devices, name="strongarm"):
         gate = n_row.gates[0]
         half = n_row.length // 2
         draw.rect("poly", gate - half, n_row.y1, gate + half, p_row.y0)
-        post = gate + sign * 300
+        post = gate + sign * kit.INVERTER_POST_OFFSET
         draw.centred("poly", gate, bus, kit.CONTACT + 2 * rule("licon.8a"), kit.CONTACT + 2 * rule("licon.8"))
         draw.centred("licon", gate, bus, kit.CONTACT, kit.CONTACT)
         draw.centred("npc", gate, bus, kit.CONTACT + 2 * rule("licon.15"), kit.CONTACT + 2 * rule("licon.15"))
-        draw.rect("li", min(gate, post) - 175, bus - kit.CONTACT // 2, max(gate, post) + 175, bus + kit.CONTACT // 2)
+        draw.rect("li", min(gate, post) - kit.LI_PAD_HALF, bus - kit.CONTACT // 2, max(gate, post) + kit.LI_PAD_HALF,
+                  bus + kit.CONTACT // 2)
         draw.mcon(post, bus)
         draw.via1(post, bus)
         outputs[port] = draw.rect("met1", drain - kit.STRAP // 2, n_row.strap[0], drain + kit.STRAP // 2, p_row.strap[1])
         # sources: nMOS to the outer ring at mid-row, pMOS up to the tap strip
-        draw.rect("met1", outer - kit.STRAP // 2, p_row.strap[0], outer + kit.STRAP // 2, tap_bottom + 100)
-        draw.rect("met2", min(post, sign * inner_drain) - 185, bus - kit.TRACK // 2, max(post, sign * inner_drain) + 185,
-                  bus + kit.TRACK // 2)
+        draw.rect("met1", outer - kit.STRAP // 2, p_row.strap[0], outer + kit.STRAP // 2, tap_reach)
+        draw.rect("met2", min(post, sign * inner_drain) - kit.WIRE_END, bus - kit.TRACK // 2,
+                  max(post, sign * inner_drain) + kit.WIRE_END, bus + kit.TRACK // 2)
         outputs[port + "_source"] = (outer, n_row)
 
     # one p+ implant over the whole pMOS row, whose devices sit closer than the implant spacing
@@ -204,57 +206,60 @@ def layout(kit, devices, name="strongarm"):
     draw.rect("psdm", inverter_left - enclosure, p_y - enclosure, -inverter_left + enclosure, p_y + tallest + enclosure)
 
     # n-well over the pMOS rows and the tap strip
-    tap_height = kit.CONTACT + 2 * rule("licon.7")
     tap_left = inverter_left
-    tap_box = kdb.Box(tap_left, tap_bottom, -tap_left, tap_bottom + tap_height)
+    tap_box = kdb.Box(tap_left, tap_bottom, -tap_left, tap_bottom + kit.TAP_WIDTH)
     _tap_strip(kit, draw, tap_box)
     well = rule("difftap.8")
     draw.rect("nwell", tap_left - well, p_y - well, -tap_left + well, tap_box.top + rule("difftap.10"))
 
     # outer ring around everything, vss on it
     content = top.bbox()
-    half = _grid(max(-content.left, content.right) + OUTER_MARGIN)
-    content_inner = kdb.Box(-half, m7.y0 - 600, half, _grid(content.top + OUTER_MARGIN))
+    half = _grid(max(-content.left, content.right) + kit.OUTER_RING_MARGIN)
+    content_inner = kdb.Box(-half, m7.y0 - kit.OUTER_RING_BOTTOM_MARGIN, half, _grid(content.top + kit.OUTER_RING_MARGIN))
     outer_ring = kit.ring(draw, content_inner, "p")
+    overlap, tie = kit.RING_OVERLAP, kit.RING_TIE // 2
     for x in m7.columns[0::2]:
-        draw.rect("met1", x - kit.STRAP // 2, content_inner.bottom - 10, x + kit.STRAP // 2, m7.strap[1])
+        draw.rect("met1", x - kit.STRAP // 2, content_inner.bottom - overlap, x + kit.STRAP // 2, m7.strap[1])
     for port in ("outp", "outn"):
         column, n_row = outputs[port + "_source"]
         y = _grid((n_row.y0 + n_row.y1) // 2)
         if column < 0:
-            draw.rect("met1", content_inner.left - 10, y - 150, column, y + 150)
+            draw.rect("met1", content_inner.left - overlap, y - tie, column, y + tie)
         else:
-            draw.rect("met1", column, y - 150, content_inner.right + 10, y + 150)
+            draw.rect("met1", column, y - tie, content_inner.right + overlap, y + tie)
     y = _grid((inner.bottom + inner.top) // 2)
-    draw.rect("met1", content_inner.left - 10, y - 150, pair_ring.left + 10, y + 150)
-    draw.rect("met1", pair_ring.right - 10, y - 150, content_inner.right + 10, y + 150)
+    draw.rect("met1", content_inner.left - overlap, y - tie, pair_ring.left + overlap, y + tie)
+    draw.rect("met1", pair_ring.right - overlap, y - tie, content_inner.right + overlap, y + tie)
 
     # the nMOS latch's shield runs out to the outer ring on both sides
     ring_middle = (outer_ring.left + content_inner.left) // 2
     for port in latch_nmos.ports["shield"]:
         shield = port.box.moved(0, n_y)
         y = (shield.bottom + shield.top) // 2
-        draw.rect("met2", ring_middle - 185, shield.bottom, -ring_middle + 185, shield.top)
+        draw.rect("met2", ring_middle - kit.WIRE_END, shield.bottom, -ring_middle + kit.WIRE_END, shield.top)
         for x in (ring_middle, -ring_middle):
             draw.via1(x, y)
 
     # inputs leave the pair ring to the sides
     extent = geometry["extent"]
-    for track, x_start, x_end in ((geometry["gate_near"], -extent, content_inner.left + 200),
-                                  (geometry["gate_far"], extent, content_inner.right - 200)):
+    input_left, input_right = content_inner.left + kit.INPUT_TRACK_INSET, content_inner.right - kit.INPUT_TRACK_INSET
+    for track, x_start, x_end in ((geometry["gate_near"], -extent, input_left), (geometry["gate_far"], extent, input_right)):
         y = pair_y + track
         draw.rect("met2", min(x_start, x_end), y - kit.TRACK // 2, max(x_start, x_end), y + kit.TRACK // 2)
 
     # port labels on metal in the top cell
     ports = {}
+    pin, inset = kit.PIN_SIZE, kit.PIN_INSET
+    inp_y, inn_y = pair_y + geometry["gate_near"], pair_y + geometry["gate_far"]
+    clk_bottom, out_bottom, vss_bottom = pair_ring.top + inset, bus + kit.OUTPUT_PIN_RISE, outer_ring.bottom + inset
     labels = {
-        "inp": ("met2", kdb.Box(content_inner.left + 200, pair_y + geometry["gate_near"] - 100, content_inner.left + 400, pair_y + geometry["gate_near"] + 100)),
-        "inn": ("met2", kdb.Box(content_inner.right - 400, pair_y + geometry["gate_far"] - 100, content_inner.right - 200, pair_y + geometry["gate_far"] + 100)),
-        "clk": ("met3", kdb.Box(-150, pair_ring.top + 100, 150, pair_ring.top + 400)),
-        "outp": ("met1", kdb.Box(outputs["outp"].left, bus + 400, outputs["outp"].right, bus + 600)),
-        "outn": ("met1", kdb.Box(outputs["outn"].left, bus + 400, outputs["outn"].right, bus + 600)),
-        "vdd": ("met1", kdb.Box(-200, tap_box.bottom + 100, 200, tap_box.top - 100)),
-        "vss": ("met1", kdb.Box(-200, outer_ring.bottom + 100, 200, outer_ring.bottom + 300)),
+        "inp": ("met2", kdb.Box(input_left, inp_y - pin // 2, input_left + pin, inp_y + pin // 2)),
+        "inn": ("met2", kdb.Box(input_right - pin, inn_y - pin // 2, input_right, inn_y + pin // 2)),
+        "clk": ("met3", kdb.Box(-kit.M3_TRACK // 2, clk_bottom, kit.M3_TRACK // 2, clk_bottom + kit.M3_TRACK)),
+        "outp": ("met1", kdb.Box(outputs["outp"].left, out_bottom, outputs["outp"].right, out_bottom + pin)),
+        "outn": ("met1", kdb.Box(outputs["outn"].left, out_bottom, outputs["outn"].right, out_bottom + pin)),
+        "vdd": ("met1", kdb.Box(-pin, tap_box.bottom + inset, pin, tap_box.top - inset)),
+        "vss": ("met1", kdb.Box(-pin, vss_bottom, pin, vss_bottom + pin)),
     }
     for port, (layer, box) in labels.items():
         draw.pin(layer, port, box)

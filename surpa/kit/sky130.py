@@ -106,22 +106,85 @@ def rule(name):
     return nm(RULES[name])
 
 
-# derived pitches in nm
+# database unit in um, so that coordinates are in nm
+DATABASE_UNIT = 0.001
 GRID = 5
+
+# contacts and diffusion rows
 CONTACT = rule("licon.1")
 CONTACT_PITCH = rule("licon.1") + rule("licon.2")
 MCON_PITCH = rule("ct.1") + rule("ct.2")
+END_CONTACT_ENCLOSURE = 65                                 # diffusion past the outer contacts, over licon.5c
 SD_INNER = 2 * rule("licon.11") + CONTACT                 # diffusion between two gates
-SD_END = rule("licon.11") + CONTACT + 65                  # diffusion past the outer gates
-STRAP = 260                                                # metal1 strap over a contact column
+SD_END = rule("licon.11") + CONTACT + END_CONTACT_ENCLOSURE  # diffusion past the outer gates
+END_COLUMN = END_CONTACT_ENCLOSURE + CONTACT // 2          # diffusion edge to the outer column's centre
 GATE_GAP = 200                                             # diffusion edge to poly bar
 BAR = CONTACT + 2 * rule("licon.8")                        # poly bar height
-TRACK = 320                                                # metal2 track width, as tall as a via1 pad
-M3_TRACK = 300                                             # metal3 trunk width
+LI_COLUMN_MIN = 360                                        # li over a contact column, its least length
+LI_MCON_MARGIN = 10                                        # li past the end mcons of a column
+TAP_WIDTH = CONTACT + 2 * rule("licon.7")                  # ring and tap strip width
+CUT_END_MARGIN = 100                                       # ring contacts clear of a side's ends
 
+# contact and via pads
+STRAP = rule("via.1a") + 2 * rule("via.4a")                # metal1 strap over a contact column, a via1 pad wide
+MCON_PAD_LENGTH = 330                                      # metal1 pad over a lone mcon, for m1.6
+POLY_CONTACT_LI_EXTENSION = 90                             # li past a poly contact along its bar
+LI_PAD_HALF = CONTACT // 2 + POLY_CONTACT_LI_EXTENSION     # li pad over a poly contact, half length
+VIA1_PAD_HALF = rule("via.1a") // 2 + rule("via.5a")       # via1 pad half length, metal1 and metal2
+VIA2_PAD_HALF = rule("via2.1a") // 2 + rule("via2.5")      # via2 pad half length on metal2
+M3_PAD_HALF = rule("via2.1a") // 2 + rule("m3.4")          # via2 pad half width on metal3
+WIRE_END = max(VIA1_PAD_HALF, VIA2_PAD_HALF)               # wire past the centre of its end via
+
+# tracks, bars and shields
+TRACK = 2 * VIA1_PAD_HALF                                  # metal2 track width, as tall as a via1 pad
+TRACK_PITCH = TRACK + rule("m2.2")                         # metal2 tracks side by side
+M3_TRACK = rule("m3.1")                                    # metal3 trunk width
+JOG_WIDTH = rule("m2.1")                                   # metal2 jog between tracks at a crossing
+M2_BAR = 300                                               # metal2 bar over source or drain straps
+SHIELD_WIDTH = 300                                         # metal2 shield beside a pair of tracks
+RING_TIE = 300                                             # metal1 tie to the outer ring, its width
+
+# crossovers and pair routing
+BRIDGE_OFFSET = 400                                        # crossing to its metal3 bridge vias
+SHIELD_GAP = 460                                           # shield to the tracks it screens, to load them lightly
+# a crossing's bridge clears the clock trunk on the axis, and the pair's trunks clear its bridges
+CLEAR_OF_AXIS = BRIDGE_OFFSET + M3_PAD_HALF + rule("m3.2") + M3_TRACK // 2
+TRUNK_OFFSET = BRIDGE_OFFSET + M3_PAD_HALF + rule("m3.2") + M3_PAD_HALF
+DRAIN_CLEARANCE = 345                                      # drain to a crossing, so its via pad sits on its own piece
+GATE_STACK_OFFSET = 250                                    # cross pair's gate stacks from the axis
+CROSS_SHIELD_OFFSET = 450                                  # cross pair's gate bar to its inner shield
+PAIR_SHIELD_OFFSET = 400                                   # pair row's top edge to its inner shield
+GATE_TRACK_OFFSET = MCON_PAD_LENGTH // 2 + rule("m1.2") + VIA1_PAD_HALF  # gate bar to the near gate track
+DUMMY_CONTACT_OFFSET = 100                                 # dummy gate contact past the row's end
+DUMMY_LEAD_END = 300                                       # dummy li lead end past the row's end
+PORT_LENGTH = 400                                          # port box along a track from its end
+
+# block floorplan
+RING_MARGIN = 300                                          # guard ring or tap strip to its neighbours
+OUTER_RING_MARGIN = 510                                    # outer ring to the block's sides and top
+OUTER_RING_BOTTOM_MARGIN = 600                             # outer ring to the tail row
+RING_OVERLAP = 10                                          # wire into the ring it ties to
+TAP_STRIP_OVERLAP = 100                                    # strap into the tap strip it ties to
+TAIL_BAR_OFFSET = 500                                      # clock bar to tail bar
+TRUNK_CLEARANCE = 600                                      # side trunks past the latch tracks' ends
+SHIELD_TO_BUS = 700                                        # latch shield to the xp and xq bus
+STUB_TO_ROW = 800                                          # p and q stub to the pMOS rows
+INVERTER_POST_OFFSET = 300                                 # inverter gate contact to its via post
+INPUT_TRACK_INSET = 200                                    # input track end inside the outer ring
+
+# port pins
+PIN_SIZE = 200
+PIN_INSET = 100                                            # pin inside the metal it labels
+OUTPUT_PIN_RISE = 400                                      # output pins above the bus
+
+# check the chosen values against the rules
 assert SD_END >= rule("poly.7")
 assert GATE_GAP + rule("licon.8") >= rule("licon.9")
-assert STRAP >= rule("via.1a") + 2 * rule("via.4a")
+assert END_CONTACT_ENCLOSURE >= rule("licon.5c")
+assert LI_COLUMN_MIN * CONTACT / 1e6 >= RULES["li.6"]
+assert STRAP * MCON_PAD_LENGTH / 1e6 >= RULES["m1.6"]
+assert SHIELD_GAP - TRACK // 2 - SHIELD_WIDTH // 2 >= rule("m2.2")
+assert BRIDGE_OFFSET - VIA2_PAD_HALF - JOG_WIDTH // 2 >= rule("m2.2")
 
 
 class Drawing:
@@ -177,7 +240,7 @@ class Drawing:
     def mcon(self, x, y):
         """An mcon with a metal1 pad of legal area; the li under it is the caller's."""
         self.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
-        self.centred("met1", x, y, STRAP, 330)
+        self.centred("met1", x, y, STRAP, MCON_PAD_LENGTH)
 
 
 def column_contacts(length):
@@ -219,10 +282,9 @@ def mos_row(drawing, kind, w_um, l_um, gate_count, x0, y0, straps=None):
     if length < rule("poly.1a"):
         raise ValueError(f"{kind} length {l_um} um is under the kit's {RULES['poly.1a']} um")
     pitch = length + SD_INNER
-    end = SD_END - rule("licon.11") - CONTACT // 2
-    columns = [x0 + end + index * pitch for index in range(gate_count + 1)]
+    columns = [x0 + END_COLUMN + index * pitch for index in range(gate_count + 1)]
     gates = [columns[0] + pitch // 2 + index * pitch for index in range(gate_count)]
-    x1 = columns[-1] + end
+    x1 = columns[-1] + END_COLUMN
     y1 = y0 + width
 
     # diffusion, implant and well
@@ -242,15 +304,17 @@ def mos_row(drawing, kind, w_um, l_um, gate_count, x0, y0, straps=None):
     contacts = [y0 + offset for offset in column_contacts(width)]
     li_bottom = contacts[0] - CONTACT // 2 - rule("li.5")
     li_top = contacts[-1] + CONTACT // 2 + rule("li.5")
-    shortfall = 360 - (li_top - li_bottom)
+    shortfall = LI_COLUMN_MIN - (li_top - li_bottom)
     if shortfall > 0:
         li_bottom -= shortfall // 2 + shortfall % 2
         li_top += shortfall // 2
-    mcons = list(range(li_bottom + 10 + rule("ct.1") // 2, li_top - 10 - rule("ct.1") // 2 + 1, MCON_PITCH))
-    slack = (li_top - 10 - rule("ct.1") // 2) - mcons[-1]
+    first_mcon = li_bottom + LI_MCON_MARGIN + rule("ct.1") // 2
+    last_mcon = li_top - LI_MCON_MARGIN - rule("ct.1") // 2
+    mcons = list(range(first_mcon, last_mcon + 1, MCON_PITCH))
+    slack = last_mcon - mcons[-1]
     mcons = [y + slack // 2 for y in mcons]
-    strap_bottom = min(mcons[0] - rule("ct.1") // 2 - rule("m1.5"), (y0 + y1) // 2 - 185)
-    strap_top = max(mcons[-1] + rule("ct.1") // 2 + rule("m1.5"), (y0 + y1) // 2 + 185)
+    strap_bottom = min(mcons[0] - rule("ct.1") // 2 - rule("m1.5"), (y0 + y1) // 2 - WIRE_END)
+    strap_top = max(mcons[-1] + rule("ct.1") // 2 + rule("m1.5"), (y0 + y1) // 2 + WIRE_END)
     for index, x in enumerate(columns):
         for y in contacts:
             drawing.centred("licon", x, y, CONTACT, CONTACT)
@@ -295,7 +359,7 @@ def gate_bar(drawing, row, first, last, side, contacts=(), metal=()):
             drawing.rect("poly", gate - half, y_bar0 + BAR, gate + half, row.y0)
     for x in contacts:
         drawing.centred("licon", x, y_mid, CONTACT, CONTACT)
-        drawing.centred("li", x, y_mid, CONTACT + 2 * 90, CONTACT)
+        drawing.centred("li", x, y_mid, 2 * LI_PAD_HALF, CONTACT)
         enclosure = rule("licon.15")
         drawing.centred("npc", x, y_mid, CONTACT + 2 * enclosure, CONTACT + 2 * enclosure)
     for x in metal:
@@ -309,7 +373,7 @@ def ring(drawing, box, kind, width=None):
     Kind "p" draws p+ tap in the substrate, kind "n" draws n+ tap in an n-well that covers the
     ring and everything inside it. Returns the outer box of the ring's metal1.
     """
-    tap_width = width or CONTACT + 2 * rule("licon.7")
+    tap_width = width or TAP_WIDTH
     x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
     outer = kdb.Box(x1 - tap_width, y1 - tap_width, x2 + tap_width, y2 + tap_width)
     frame = kdb.Region(outer) - kdb.Region(box)
@@ -345,8 +409,8 @@ def ring(drawing, box, kind, width=None):
 
 
 def spread(length, size, pitch):
-    """Centres of cuts of SIZE at PITCH filling LENGTH, kept 0.1 um from both ends."""
-    usable = length - 200
+    """Centres of cuts of SIZE at PITCH filling LENGTH, kept CUT_END_MARGIN from both ends."""
+    usable = length - 2 * CUT_END_MARGIN
     if usable < size:
         return []
     count = (usable - size) // pitch + 1

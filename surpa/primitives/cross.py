@@ -4,12 +4,7 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
-from surpa.primitives.routing import BRIDGE_OFFSET, SHIELD_GAP, double_crossover, track_of
-
-TRACK_PITCH = 460
-STACK = 250
-# a Metal3 bridge must clear the clock trunk on the axis
-CLEAR_OF_AXIS = BRIDGE_OFFSET + 165 + 300 + 150
+from surpa.primitives.routing import double_crossover, track_of
 
 
 def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="bottom", split=False, drain_x=None,
@@ -44,17 +39,17 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         crossing, extent = crossover_span(kit, l_um, fingers, inner)
     else:
         extent = 2 * crossing
-        if inner < crossing + BRIDGE_OFFSET or extent < inner + (fingers - 2) * pitch + 185:
+        if inner < crossing + kit.BRIDGE_OFFSET or extent < inner + 2 * (units - 1) * pitch + kit.WIRE_END:
             raise ValueError(f"{name}: crossovers at {crossing} nm don't fit drains from {inner} nm")
-    end = kit.SD_END - rule("licon.11") - kit.CONTACT // 2
+    end = kit.END_COLUMN
 
     # drain columns of A (left) and B (right), innermost first
     drains = {"a": [-(inner + 2 * index * pitch) for index in range(units)],
               "b": [inner + 2 * index * pitch for index in range(units)]}
     sign = 1 if side == "top" else -1
     bar = height + kit.GATE_GAP + kit.BAR // 2 if side == "top" else -kit.GATE_GAP - kit.BAR // 2
-    near = bar + sign * (450 + SHIELD_GAP)
-    far = near + sign * TRACK_PITCH
+    near = bar + sign * (kit.CROSS_SHIELD_OFFSET + kit.SHIELD_GAP)
+    far = near + sign * kit.TRACK_PITCH
 
     def track(net, x):
         return track_of(net, x, crossing, near, far)
@@ -66,7 +61,7 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         for index, x in zip(range(1, fingers + 1, 2), sorted(drains[net])):
             y = track(net, x)
             # every strap and stack runs to the far track, so that both nets carry equal metal
-            straps[index] = (min(0, far - 160), max(height, far + 160))
+            straps[index] = (min(0, far - kit.VIA1_PAD_HALF), max(height, far + kit.VIA1_PAD_HALF))
         rows[net] = kit.mos_row(draw, kind, w_um, l_um, fingers, x0, 0, straps)
         assert sorted(rows[net].columns[1::2]) == sorted(drains[net])
         for x in drains[net]:
@@ -80,20 +75,23 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     for net, direction in (("a", -1), ("b", 1)):
         x = drains[net][0]
         kit.gate_bar(draw, rows[net], 0, fingers - 1, side, contacts=[x])
-        post = direction * STACK
-        draw.rect("li", min(x, post) - 85, bar - kit.CONTACT // 2, max(x, post) + 85, bar + kit.CONTACT // 2)
+        post = direction * kit.GATE_STACK_OFFSET
+        lead = kit.CONTACT // 2
+        draw.rect("li", min(x, post) - lead, bar - lead, max(x, post) + lead, bar + lead)
         draw.mcon(post, bar)
         gate_net = "b" if net == "a" else "a"
         y = track(gate_net, post)
-        draw.rect("met1", post - kit.STRAP // 2, min(bar, far - 160), post + kit.STRAP // 2, max(bar, far + 160))
+        draw.rect("met1", post - kit.STRAP // 2, min(bar, far - kit.VIA1_PAD_HALF), post + kit.STRAP // 2,
+                  max(bar, far + kit.VIA1_PAD_HALF))
         draw.via1(post, y, horizontal=False)
 
     # tracks and the two crossovers
     double_crossover(kit, draw, crossing, extent, near, far)
     screens = []
     if shield:
-        for y in (bar + sign * 450, far + sign * SHIELD_GAP):
-            screens.append(draw.rect("met2", -extent, y - 150, extent, y + 150))
+        half = kit.SHIELD_WIDTH // 2
+        for y in (bar + sign * kit.CROSS_SHIELD_OFFSET, far + sign * kit.SHIELD_GAP):
+            screens.append(draw.rect("met2", -extent, y - half, extent, y + half))
 
     # sources: via1 on each source strap and a Metal2 bar over them
     middle = height // 2
@@ -102,7 +100,8 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         sources = rows[net].columns[0::2]
         for x in sources:
             draw.via1(x, middle, horizontal=False)
-        bars[net] = kdb.Box(min(sources) - 185, middle - 150, max(sources) + 185, middle + 150)
+        bars[net] = kdb.Box(min(sources) - kit.WIRE_END, middle - kit.M2_BAR // 2, max(sources) + kit.WIRE_END,
+                            middle + kit.M2_BAR // 2)
     if split:
         for net in "ab":
             draw.rect("met2", bars[net].left, bars[net].bottom, bars[net].right, bars[net].top)
@@ -113,8 +112,8 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     spice = templates.render("cross_coupled_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers, split=split,
                              model=kit.NFET if kind == "n" else kit.PFET)
     ports = {
-        "da": Port("da", "met1", kdb.Box(drains["a"][0] - 130, 0, drains["a"][0] + 130, height)),
-        "db": Port("db", "met1", kdb.Box(drains["b"][0] - 130, 0, drains["b"][0] + 130, height)),
+        "da": Port("da", "met1", kdb.Box(drains["a"][0] - kit.STRAP // 2, 0, drains["a"][0] + kit.STRAP // 2, height)),
+        "db": Port("db", "met1", kdb.Box(drains["b"][0] - kit.STRAP // 2, 0, drains["b"][0] + kit.STRAP // 2, height)),
     }
     if split:
         ports["sa"] = Port("sa", "met2", bars["a"])
@@ -135,17 +134,19 @@ def crossover_span(kit, l_um, fingers, inner):
     far track for the same length.
     """
     pitch = kit.nm(l_um) + kit.SD_INNER
-    outer = inner + (fingers - 2) * pitch
-    crossing = max(CLEAR_OF_AXIS, _grid((outer + 185) // 2))
-    return crossing, max(2 * crossing, outer + 185)
+    units = fingers // 2
+    outer = inner + 2 * (units - 1) * pitch
+    crossing = max(kit.CLEAR_OF_AXIS, _grid((outer + kit.WIRE_END) // 2))
+    return crossing, max(2 * crossing, outer + kit.WIRE_END)
 
 
 def least_drain_x(kit, l_um, fingers):
     """The least distance from the axis of the innermost drain, in nm."""
     pitch = kit.nm(l_um) + kit.SD_INNER
     units = fingers // 2
-    crossing = max(CLEAR_OF_AXIS, _grid((585 + 2 * (units - 1) * pitch)))
-    return max(crossing + BRIDGE_OFFSET, pitch + 285)
+    crossing = max(kit.CLEAR_OF_AXIS, _grid(kit.BRIDGE_OFFSET + kit.WIRE_END + 2 * (units - 1) * pitch))
+    # the two rows keep the diffusion spacing across the axis
+    return max(crossing + kit.BRIDGE_OFFSET, pitch + kit.END_COLUMN + kit.rule("difftap.3") // 2)
 
 
 def _grid(value):

@@ -4,13 +4,7 @@ import klayout.db as kdb
 
 from surpa import templates
 from surpa.component import Component, Port
-from surpa.primitives.routing import BRIDGE_OFFSET, SHIELD_GAP, double_crossover
-
-TRACK_PITCH = 460
-# the p and q trunks land beyond the Metal3 bridges
-TRUNK_OFFSET = BRIDGE_OFFSET + 165 + 300 + 165
-# drains keep this far from a crossing, so that their via pads sit on their own pieces
-DRAIN_CLEARANCE = 345
+from surpa.primitives.routing import double_crossover
 
 
 def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind="n", crossing=None):
@@ -28,7 +22,6 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         raise ValueError(f"{name}: the pair's crossovers need fingers in multiples of 4, got {fingers}")
     if dummies < 1:
         raise ValueError(f"{name}: the pair needs at least one dummy at each end")
-    rule = kit.rule
     units = fingers // 2
     gate_count = 2 * dummies + 2 * fingers
     cell = layout.create_cell(name)
@@ -37,23 +30,24 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     height = kit.nm(w_um)
     pitch = kit.nm(l_um) + kit.SD_INNER
     unit = 2 * pitch
+    track_pitch = kit.TRACK_PITCH
 
     # drain tracks above the row, gate tracks below it
-    near = height + 400 + SHIELD_GAP
-    far = near + TRACK_PITCH
-    gate_near = -kit.GATE_GAP - kit.BAR // 2 - 465
-    gate_far = gate_near - TRACK_PITCH
+    near = height + kit.PAIR_SHIELD_OFFSET + kit.SHIELD_GAP
+    far = near + track_pitch
+    gate_near = -kit.GATE_GAP - kit.BAR // 2 - kit.GATE_TRACK_OFFSET
+    gate_far = gate_near - track_pitch
     least = pair_crossing(kit, l_um, fingers)
     crossing = least if crossing is None else crossing
     if crossing < least or not _clear(kit, l_um, fingers, crossing):
         raise ValueError(f"{name}: crossovers at {crossing} nm clash with the drains")
-    trunk = crossing + TRUNK_OFFSET
+    trunk = crossing + kit.TRUNK_OFFSET
     extent = 2 * crossing
 
     # each unit's drain reaches the track its net holds over that unit
     straps = [None] * (gate_count + 1)
     x0 = -width // 2
-    columns = [x0 + kit.SD_END - rule("licon.11") - kit.CONTACT // 2 + index * pitch for index in range(gate_count + 1)]
+    columns = [x0 + kit.END_COLUMN + index * pitch for index in range(gate_count + 1)]
     drains = []
     for index in range(2 * units):
         column = dummies + 2 * index + 1
@@ -62,7 +56,7 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         outer = abs(x) > crossing
         track = near if (net == "a") == outer else far
         # every strap runs up to the far track, so that all drains carry equal metal
-        straps[column] = (0, far + 160)
+        straps[column] = (0, far + kit.VIA1_PAD_HALF)
         drains.append((x, net, track))
     row = kit.mos_row(draw, kind, w_um, l_um, gate_count, x0, 0, straps)
     assert row.columns == columns
@@ -75,18 +69,21 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     # trunk landings: a lands on its near track on the left, b on its far track on the right
     for x, y_via in ((-trunk, near), (trunk, far)):
         draw.via2(x, y_via)
-        draw.rect("met3", x - kit.M3_TRACK // 2, near - 165, x + kit.M3_TRACK // 2, far + 165)
+        draw.rect("met3", x - kit.M3_TRACK // 2, near - kit.M3_PAD_HALF, x + kit.M3_TRACK // 2, far + kit.M3_PAD_HALF)
 
     # Metal2 shields on both sides of the drain tracks, for the caller to tie to the ring, so
     # that nothing around sees the two drain nets in their two roles
-    shields = [draw.rect("met2", -extent, y - 150, extent, y + 150) for y in (near - SHIELD_GAP, far + SHIELD_GAP)]
+    half = kit.SHIELD_WIDTH // 2
+    shields = [draw.rect("met2", -extent, y - half, extent, y + half)
+               for y in (near - kit.SHIELD_GAP, far + kit.SHIELD_GAP)]
 
     # sources: via1 on every source strap and a Metal2 bar across the row
     sources = [x for index, x in enumerate(columns) if straps[index] is None]
     middle = height // 2
     for x in sources:
         draw.via1(x, middle, horizontal=False)
-    draw.rect("met2", sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)
+    source_bar = draw.rect("met2", sources[0] - kit.WIRE_END, middle - kit.M2_BAR // 2, sources[-1] + kit.WIRE_END,
+                           middle + kit.M2_BAR // 2)
 
     # unit gates: one bar under each unit, contacted under its drain, down past both gate
     # tracks (ga near, gb far), so that every gate strap carries equal metal; the inputs are
@@ -95,7 +92,7 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         first = dummies + 2 * index
         x = row.columns[first + 1]
         y_bar = kit.gate_bar(draw, row, first, first + 1, "bottom", contacts=[x], metal=[x])
-        draw.rect("met1", x - kit.STRAP // 2, gate_far - 160, x + kit.STRAP // 2, y_bar)
+        draw.rect("met1", x - kit.STRAP // 2, gate_far - kit.VIA1_PAD_HALF, x + kit.STRAP // 2, y_bar)
         draw.via1(x, gate_near if index % 2 == 0 else gate_far, horizontal=False)
     for y in (gate_near, gate_far):
         draw.rect("met2", -extent, y - kit.TRACK // 2, extent, y + kit.TRACK // 2)
@@ -105,20 +102,20 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     leads = []
     for first in (0, gate_count - dummies):
         gates = list(range(first, first + dummies))
-        x = x0 - 100 if first == 0 else -x0 + 100
+        x = x0 - kit.DUMMY_CONTACT_OFFSET if first == 0 else -x0 + kit.DUMMY_CONTACT_OFFSET
         y_bar = kit.gate_bar(draw, row, gates[0], gates[-1], "top", contacts=[x])
-        end = x0 - 300 if first == 0 else -x0 + 300
+        end = x0 - kit.DUMMY_LEAD_END if first == 0 else -x0 + kit.DUMMY_LEAD_END
         leads.append(draw.rect("li", min(x, end), y_bar - kit.CONTACT // 2, max(x, end), y_bar + kit.CONTACT // 2))
 
     spice = templates.render("interdigitated_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers,
                              dummies=dummies, model=kit.NFET if kind == "n" else kit.PFET)
-    half_track = kit.TRACK // 2
+    half_track, half_trunk, port = kit.TRACK // 2, kit.M3_TRACK // 2, kit.PORT_LENGTH
     ports = {
-        "da": Port("da", "met3", kdb.Box(-trunk - 150, far, -trunk + 150, far + 165)),
-        "db": Port("db", "met3", kdb.Box(trunk - 150, far, trunk + 150, far + 165)),
-        "ga": Port("ga", "met2", kdb.Box(-extent, gate_near - half_track, -extent + 400, gate_near + half_track)),
-        "gb": Port("gb", "met2", kdb.Box(extent - 400, gate_far - half_track, extent, gate_far + half_track)),
-        "s": Port("s", "met2", kdb.Box(sources[0] - 185, middle - 150, sources[-1] + 185, middle + 150)),
+        "da": Port("da", "met3", kdb.Box(-trunk - half_trunk, far, -trunk + half_trunk, far + kit.M3_PAD_HALF)),
+        "db": Port("db", "met3", kdb.Box(trunk - half_trunk, far, trunk + half_trunk, far + kit.M3_PAD_HALF)),
+        "ga": Port("ga", "met2", kdb.Box(-extent, gate_near - half_track, -extent + port, gate_near + half_track)),
+        "gb": Port("gb", "met2", kdb.Box(extent - port, gate_far - half_track, extent, gate_far + half_track)),
+        "s": Port("s", "met2", source_bar),
         "b": [Port("b", "li", box) for box in leads],
         "shield": [Port("shield", "met2", box) for box in shields],
     }
@@ -137,10 +134,10 @@ def pair_crossing(kit, l_um, fingers, least=0):
     pitch = kit.nm(l_um) + kit.SD_INNER
     units = fingers // 2
     outer_drain = (2 * units - 1) * pitch
-    crossing = max(least, TRUNK_OFFSET + 185, (outer_drain + 185 + 1) // 2)
-    crossing = -(-crossing // 5) * 5
+    crossing = max(least, kit.TRUNK_OFFSET + kit.WIRE_END, (outer_drain + kit.WIRE_END + 1) // 2)
+    crossing = -(-crossing // kit.GRID) * kit.GRID
     while not _clear(kit, l_um, fingers, crossing):
-        crossing += 5
+        crossing += kit.GRID
     return crossing
 
 
@@ -148,4 +145,4 @@ def _clear(kit, l_um, fingers, crossing):
     pitch = kit.nm(l_um) + kit.SD_INNER
     units = fingers // 2
     drains = [(2 * index + 1) * pitch for index in range(units)]
-    return all(abs(x - crossing) >= DRAIN_CLEARANCE for x in drains) and 2 * crossing >= drains[-1] + 185
+    return all(abs(x - crossing) >= kit.DRAIN_CLEARANCE for x in drains) and 2 * crossing >= drains[-1] + kit.WIRE_END

@@ -1,9 +1,5 @@
 """Routing shared by the primitives."""
 
-BRIDGE_OFFSET = 400
-# a shield keeps this far from the tracks it screens, centre to centre, to load them lightly
-SHIELD_GAP = 460
-
 
 def double_crossover(kit, draw, crossing, extent, near, far):
     """Two Metal2 tracks, near and far, from -EXTENT to EXTENT, whose nets swap at +-CROSSING.
@@ -13,20 +9,21 @@ def double_crossover(kit, draw, crossing, extent, near, far):
     tracks with a Metal2 jog; at the right crossing the roles change, so each net crosses
     the other once on each layer.
     """
-    pad, jog = 185, 70
-    reach = crossing - BRIDGE_OFFSET + pad
-    for y, left, right in ((near, -extent, -crossing - BRIDGE_OFFSET + pad), (near, -crossing - jog, reach),
+    pad, jog, offset = kit.VIA2_PAD_HALF, kit.JOG_WIDTH // 2, kit.BRIDGE_OFFSET
+    reach = crossing - offset + pad
+    for y, left, right in ((near, -extent, -crossing - offset + pad), (near, -crossing - jog, reach),
                            (near, crossing - jog, extent), (far, -extent, -crossing + jog),
-                           (far, -reach, crossing + jog), (far, crossing + BRIDGE_OFFSET - pad, extent)):
+                           (far, -reach, crossing + jog), (far, crossing + offset - pad, extent)):
         draw.rect("met2", left, y - kit.TRACK // 2, right, y + kit.TRACK // 2)
     low, high = min(near, far), max(near, far)
     for side in (-1, 1):
         x = side * crossing
         draw.rect("met2", x - jog, low - kit.TRACK // 2, x + jog, high + kit.TRACK // 2)
-        left, right = x - BRIDGE_OFFSET, x + BRIDGE_OFFSET
+        left, right = x - offset, x + offset
         draw.via2(left, near)
         draw.via2(right, far)
-        draw.rect("met3", left - 165, low - 165, right + 165, high + 165)
+        margin = kit.M3_PAD_HALF
+        draw.rect("met3", left - margin, low - margin, right + margin, high + margin)
 
 
 def track_of(net, x, crossing, near, far):

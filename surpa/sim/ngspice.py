@@ -1,0 +1,106 @@
+"""Batch ngspice runs of bench decks on extracted netlists."""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# model library of each kit, below $PDK_ROOT, with the section of the typical corner
+MODELS = {"sky130": ("sky130A/libs.tech/combined/sky130.lib.spice", "tt")}
+
+
+class SimulationError(RuntimeError):
+    """A run that could not start, or whose output can't be read."""
+
+
+def model_header(kit_name, temp=27):
+    """The lines that load a kit's typical models at TEMP in Celsius."""
+    if kit_name not in MODELS:
+        raise SimulationError(f"no models known for kit '{kit_name}'")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("$PDK_ROOT is not set")
+    library, section = MODELS[kit_name]
+    path = Path(root) / library
+    if not path.is_file():
+        raise SimulationError(f"model library {path} does not exist")
+    return f".lib {path} {section}\n.temp {temp}\n"
+
+
+def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27):
+    """A run deck: the bench with its device under test renamed to CELL, from NETLIST.
+
+    The kit's typical models are loaded unless KIT_NAME is None, for a netlist of ideal
+    elements. PARAMS overrides the bench's own .param values, each of which must be set there.
+    """
+    bench, netlist = Path(bench), Path(netlist)
+    for path in (bench, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    lines = bench.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{bench} has no title line")
+
+    # rename the device under test
+    instance = [index for index, line in enumerate(lines) if line.lower().startswith("xdut ")]
+    if len(instance) != 1:
+        raise SimulationError(f"{bench} needs exactly one Xdut line, found {len(instance)}")
+    words = lines[instance[0]].split()
+    lines[instance[0]] = " ".join(words[:-1] + [cell])
+
+    # override parameters in place
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"(^\.param\b.*\b{name}=)(\S+)", re.IGNORECASE)
+        hits = [index for index, line in enumerate(lines) if pattern.search(line)]
+        if len(hits) != 1:
+            raise SimulationError(f"{bench} sets {name} on {len(hits)} .param lines, not one")
+        lines[hits[0]] = pattern.sub(lambda match: match.group(1) + str(value), lines[hits[0]])
+
+    header = (model_header(kit_name, temp) if kit_name else "") + f".include {netlist.resolve()}\n"
+    return "\n".join([lines[0], header.rstrip("\n")] + lines[1:]) + "\n"
+
+
+def run(deck, folder):
+    """Run DECK with one thread in FOLDER and return ngspice's output; raise if it fails."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}; see run.log")
+    return output
+
+
+def run_all(jobs, workers=None):
+    """Run {key: (deck, folder)} in parallel, one thread each; returns {key: output or the exception}."""
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {key: pool.submit(run, deck, folder) for key, (deck, folder) in jobs.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except SimulationError as error:
+                results[key] = error
+    return results
+
+
+def figure(output, name):
+    """The number that ngspice printed last as 'NAME = number'; raise if there is none or it is garbled."""
+    lines = re.findall(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", output, re.MULTILINE | re.IGNORECASE)
+    if not lines:
+        raise SimulationError(f"ngspice printed no {name}")
+
+    # a max or min measure adds the time of its extreme
+    words = re.fullmatch(r"(\S+)(?:\s+at\s*=\s*\S+)?", lines[-1])
+    try:
+        return float(words.group(1))
+    except (AttributeError, ValueError):
+        raise SimulationError(f"ngspice printed {name} = {lines[-1]!r}, which is no number") from None

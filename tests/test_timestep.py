@@ -1,0 +1,113 @@
+"""Bench time steps against 2 ps runs."""
+
+from pathlib import Path
+
+import pytest
+
+from surpa.measure import timestep
+from surpa.measure.timestep import TimeStepError, compare, deck_step
+
+ROOT = Path(__file__).parents[1]
+
+
+def output(**figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def delay_output(td_ns, loser_peak=0.11):
+    return output(td_ns=td_ns, loser_peak=f"{loser_peak} at= 6.5e-09")
+
+
+# tolerances
+
+@pytest.mark.parametrize("coarse, within", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_delay_share_just_inside_and_past_one_percent(coarse, within):
+    deviations = compare("delay", delay_output(1.0), delay_output(coarse))
+    print(deviations[0])
+    assert deviations[0].within is within and deviations[1].within
+
+
+def test_delay_share_in_both_orders():
+    faster = compare("delay", delay_output(0.66), delay_output(0.65))
+    slower = compare("delay", delay_output(0.65), delay_output(0.66))
+    print(faster[0], slower[0], sep="\n")
+    assert not faster[0].within and not slower[0].within
+    assert faster[0].amount == pytest.approx(1.515, abs=0.001) and slower[0].amount == pytest.approx(1.538, abs=0.001)
+
+
+def test_loser_peak_past_one_percent_fails_the_step():
+    deviations = compare("delay", delay_output(1.0, 0.110), delay_output(1.0, 0.1088))
+    assert [deviation.within for deviation in deviations] == [True, False]
+
+
+@pytest.mark.parametrize("coarse, within", [(2.6, True), (2.6499, True), (2.6501, False), (2.5501, True), (2.5499, False)])
+def test_trip_point_just_inside_and_past_0_05_mv(coarse, within):
+    deviation, = compare("trip", output(vos_mv=2.6), output(vos_mv=coarse))
+    print(deviation)
+    assert deviation.within is within
+
+
+def test_changed_decision_fails():
+    reference = output(wrong=0, loser_peak=0.19, winner_peak=1.8)
+    deviations = compare("vicm", reference, output(wrong=1, loser_peak=0.19, winner_peak=1.8))
+    assert [deviation.within for deviation in deviations] == [False, True, True]
+    deviations = compare("vicm", output(wrong=1, loser_peak=0.19, winner_peak=1.8), reference)
+    assert not deviations[0].within
+
+
+@pytest.mark.parametrize("reference, coarse, message", [
+    (output(vos_mv=1.0), output(steps=17), "printed no vos_mv"),
+    (output(steps=17), output(vos_mv=1.0), "printed no vos_mv"),
+    (output(vos_mv=1.0), output(vos_mv="nan?"), "no number"),
+])
+def test_missing_or_garbled_figure_fails(reference, coarse, message):
+    with pytest.raises(TimeStepError, match=message):
+        compare("trip", reference, coarse)
+
+
+def test_share_of_a_zero_reference_fails():
+    deviations = compare("delay", delay_output(0.0), delay_output(0.5))
+    with pytest.raises(TimeStepError, match="is 0 in the reference run"):
+        deviations[0].within
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(TimeStepError, match="no tolerances"):
+        compare("kickback", "", "")
+
+
+def test_every_bench_sets_its_own_step():
+    for bench in timestep.CASES:
+        step = deck_step(ROOT / "benches" / f"{bench}.sp")
+        print(f"{bench}: {step}")
+        assert step.endswith("p")
+
+
+def test_deck_without_a_step_fails(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* no step\n.param vdd=1.8\n.tran 1p 1n\n.end\n")
+    with pytest.raises(TimeStepError, match="on 0 .param lines"):
+        deck_step(deck)
+
+
+# each bench at its own step against 2 ps, on the extracted netlists at tt
+
+@pytest.fixture(scope="module")
+def runs():
+    steps = {bench: deck_step(ROOT / "benches" / f"{bench}.sp") for bench in timestep.CASES}
+    ladder = {bench: [timestep.REFERENCE_STEP, step] for bench, step in steps.items()}
+    outputs = timestep.run_cases(ladder, ROOT / "build" / "extracted", ROOT / "build" / "timestep")
+    return steps, outputs
+
+
+@pytest.mark.extracted
+@pytest.mark.parametrize("bench", list(timestep.CASES))
+def test_bench_step_keeps_its_figures(runs, bench):
+    steps, outputs = runs
+    failures = []
+    for index in range(len(timestep.CASES[bench])):
+        for deviation in compare(bench, outputs[(bench, index, timestep.REFERENCE_STEP)], outputs[(bench, index, steps[bench])]):
+            print(f"{bench} case {index} at {steps[bench]}: {deviation}")
+            if not deviation.within:
+                failures.append(str(deviation))
+    assert not failures, failures

@@ -16,33 +16,31 @@ SURPA runs on a Linux machine with these tools on the PATH:
 
 `signoff` is a tool the project needs and does not ship. It runs the kit's DRC, LVS and extraction and the project's benches, and holds every figure against the locked specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-The Python packages come from the registry:
-
-```
-python3 -m venv .venv
-.venv/bin/pip install -e .
-. .venv/bin/activate
-```
-
 ## Building and testing
 
-On a fresh machine two commands matter:
+On a fresh machine two commands do all the set-up:
 
 ```
 make          # builds every layout and netlist from source
 make test     # runs the unit tests, the own checks and signoff run on every configuration
 ```
 
-`make` writes `build/sky130/gds/strongarm.gds` and `build/sky130/spice/strongarm.spice` from `designs/strongarm_sky130.toml`. The layout and the schematic share only the design file, so a fault planted in either is seen by LVS.
+Each of them creates the virtual environment `.venv` from `pyproject.toml` when it is missing or older than that file, and installs the Python packages from the registry into it. Nothing else needs to run first, and you do not need to activate the environment, because the Makefile puts `.venv/bin` ahead on the PATH of every command it runs.
+
+`make` writes `build/sky130/gds/strongarm.gds` and `build/sky130/spice/strongarm.spice` from `designs/strongarm_sky130.toml`. The layout and the schematic share only the design file, so a fault planted in either is seen by LVS. The build also writes `strongarm_rc`, the same layout flattened, and `strongarm_mirror`, that layout mirrored about its axis with its labels, each with its own schematic, for the RC offset check below.
 
 `make test` runs, in this order:
 
 1. `pytest` over `tests/`.
 2. The layout build.
-3. `make checks`: `signoff extract` writes the extracted netlist, and `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF.
+3. `make checks`, the own checks on the extracted netlists:
+   - `signoff extract` writes the netlists of `strongarm` (capacitance only) and of `strongarm_rc` and `strongarm_mirror` (with wire resistance).
+   - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF.
+   - `python -m surpa.measure.rc_offset` runs the RC offset check.
+   - `pytest -m extracted tests/test_timestep.py` runs every bench at its own time step and at 2 ps on the extracted netlists at tt, and holds the figures together.
 4. `make signoff`: `signoff run` on every configuration in `signoff/`, each followed by `python -m surpa.checks.area`, which compares the gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
-The target fails when any step fails. `.ci/run` installs the Python packages into `.venv`, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
+The target fails when any step fails. `.ci/run` installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
 
 While you work on one bench, run it alone, on the schematic or on the extracted netlist:
 
