@@ -71,6 +71,46 @@ Findings of the first review
      - Bisection and sweeps stay inside one deck, noise points run in parallel, and CI is timed on two cores.
      - The CI times in the README. The offset and noise benches are not built yet.
 
+Findings of the review of the wire-resistance change
+----------------------------------------------------
+
+After the first comparator landed, Magic's RC extraction of it failed the decision row at 0.7 and 0.8 VDD. The plan was first changed to sign off with RC and to compare the resistances of mirror nets, and a review of that change found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - high
+     - The RC offset follows the side of the layout, not its nets. With no mismatch at tt, the layout's trip point reads +0.279 and +2.568 mV at Vicm 0.5 and 0.8 VDD, its mirror image -0.270 and -2.486 mV (``python -m surpa.measure.rc_offset --time-step 2p`` at commit 7039c1b). With ``parasitics = "rc"`` on ``strongarm`` the decision row fails in 16 of 28 runs (``signoff run --only spec`` on a copy of commit 7039c1b).
+     - Sign-off keeps Magic's capacitance extraction. The build writes the flat layout ``strongarm_rc`` and its mirror image ``strongarm_mirror``, which pass drc and lvs as cells of ``signoff/strongarm_sky130.toml`` and are extracted with resistance. An own check bisects their trip points and holds half the sum within ±0.3 mV at 0.5 and 0.8 VDD, printing half the difference.
+     - ``make checks`` (``surpa.measure.rc_offset``): +0.005 and +0.041 mV, handedness 0.275 and 2.527 mV at commit 7039c1b. ``tests/test_rc_offset.py`` covers trip points in both orders, cases just past +0.3 and -0.3 mV, a missing or unreadable run, a bisection that never brackets, and a mirrored cell whose labels land on the mirrored shapes.
+   * - DR-13
+     - high
+     - A resistance check of mirror nets passes the failing netlist, because the offset comes from where the extractor hangs capacitance along the resistor network.
+     - The check measures the trip point itself. No resistance comparison or layout XOR stands in for it.
+     - As DR-12.
+   * - DR-14
+     - high
+     - RC on every bench and a 2 ps step would take CI on two cores far past its budget.
+     - The signed-off benches run on the capacitance extraction, and resistance enters only the four bisections of the own check. Each bench's largest time step is the deck parameter ``tstep``, set to the coarsest of 5, 10, 20 and 50 ps that keeps its figures within 1% of a 2 ps run (0.05 mV for a trip point, and equal decisions): 10 ps for delay, vicm and trip, 20 ps for energy.
+     - ``tests/test_timestep.py`` in ``make checks``, on the extracted netlists at tt; the ladder ``python -m surpa.measure.timestep`` at commit 7039c1b; the two-core CI time in the README.
+   * - DR-15
+     - medium
+     - The search's trials and its confirmation would never see a resistive offset, so a least-area point could fail only in sign-off.
+     - The confirmation runs every binding row on the extracted netlist, the 40-sample Monte Carlo and the own RC offset check, and a miss moves to the next-best trial.
+     - Not built yet: the optimiser's row in ``signoff/pending`` carries the rule.
+   * - DR-16
+     - medium
+     - Extractor tests of one line, two lines, a via chain or a total capacitance read the same on a layout and its mirror image, so a handed SG13G2 extractor passes them.
+     - A test extracts the comparator and its mirror image and requires equal element values under the mirror map and trip points within 0.05 mV.
+     - Not built yet: the extractor's row in ``signoff/pending`` carries the rule.
+
 Cases of the second review
 --------------------------
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from surpa.measure import timestep
-from surpa.measure.timestep import TimeStepError, compare, deck_step
+from surpa.measure.timestep import TimeStepError, coarsest_step, compare, deck_step
 
 ROOT = Path(__file__).parents[1]
 
@@ -74,6 +74,20 @@ def test_share_of_a_zero_reference_fails():
 def test_unknown_bench_fails():
     with pytest.raises(TimeStepError, match="no tolerances"):
         compare("kickback", "", "")
+
+
+def test_coarsest_step_stops_at_the_first_miss():
+    steps = ["5p", "10p", "20p", "50p"]
+    assert coarsest_step(steps, [True, True, False, True]) == "10p"
+    assert coarsest_step(steps, [True, True, True, True]) == "50p"
+    assert coarsest_step(steps, [False, True, True, True]) is None
+
+
+def test_coarsest_step_of_mismatched_lists_fails():
+    with pytest.raises(TimeStepError, match="2 steps against 1 results"):
+        coarsest_step(["5p", "10p"], [True])
+    with pytest.raises(TimeStepError):
+        coarsest_step([], [])
 
 
 def test_every_bench_sets_its_own_step():

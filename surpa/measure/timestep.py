@@ -75,6 +75,18 @@ def compare(bench, reference_output, coarse_output):
     return deviations
 
 
+def coarsest_step(steps, holds):
+    """The coarsest step of a ladder, finest first, up to which every step holds; None if the first fails."""
+    if len(steps) != len(holds) or not steps:
+        raise TimeStepError(f"{len(steps)} steps against {len(holds)} results")
+    coarsest = None
+    for step, held in zip(steps, holds):
+        if not held:
+            break
+        coarsest = step
+    return coarsest
+
+
 def deck_step(bench_path):
     """The largest time step that a bench deck sets for itself."""
     found = re.findall(r"^\.param\b.*\btstep=(\S+)", Path(bench_path).read_text(), re.MULTILINE | re.IGNORECASE)
@@ -116,17 +128,15 @@ def main(argv=None):
     try:
         outputs = run_cases([REFERENCE_STEP] + steps, arguments.extracted, arguments.work, benches)
         for bench in benches:
-            # the coarsest step of the ladder up to which every step keeps every figure
-            coarsest, holding = "none", True
+            holds = []
             for step in steps:
                 deviations = []
                 for index in range(len(CASES[bench])):
                     for deviation in compare(bench, outputs[(bench, index, REFERENCE_STEP)], outputs[(bench, index, step)]):
                         print(f"{bench} case {index} at {step}: {deviation}")
                         deviations.append(deviation)
-                holding = holding and all(deviation.within for deviation in deviations)
-                if holding:
-                    coarsest = step
+                holds.append(all(deviation.within for deviation in deviations))
+            coarsest = coarsest_step(steps, holds) or "none"
             print(f"{bench}: coarsest step within tolerance {coarsest}; the deck sets {deck_step(Path('benches') / f'{bench}.sp')}")
     except (TimeStepError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -80,7 +80,7 @@ def run(deck, folder):
 
 def run_all(jobs, workers=None):
     """Run {key: (deck, folder)} in parallel, one thread each; returns {key: output or the exception}."""
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))
     results = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {key: pool.submit(run, deck, folder) for key, (deck, folder) in jobs.items()}
