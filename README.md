@@ -62,7 +62,7 @@ The layout is two mirror halves about a vertical axis. The clocked tail sits at 
 
 A mirror pair of nets that must cross the axis (the input pair's drains p and q, and each latch's xp and xq) runs on a near and a far Metal2 track that swap at two crossovers placed as mirror images, one bridged on Metal3 by each net. Grounded Metal2 shields run on both sides of every such pair of tracks, so that no other net sees the two nets in their two roles. Every drain strap and gate stack reaches the far track, so both nets carry equal metal.
 
-Every distance that the block and primitive code draw with comes from the kit module (`surpa/kit/sky130.py`), named after its design rule or after the quantity derived from the rules, so that a port to another kit changes `surpa/kit/` alone. `tests/test_kit_distances.py` fails on any other number in `surpa/blocks/` and `surpa/primitives/` but zero, halving, parity, finger counts and grid rounding.
+Every distance that the block and primitive code draw with comes from the kit module (`surpa/kit/sky130.py`), named after its design rule or after the quantity derived from the rules, so that a port to another kit changes `surpa/kit/` alone. `tests/test_kit_distances.py` fails on any number in `surpa/blocks/` and `surpa/primitives/` other than 0 and 1, doubling and halving, parity, finger counts and grid rounding.
 
 ### Wire resistance
 
