@@ -3,13 +3,16 @@
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
-CONFIGS = signoff/strongarm_sky130.toml
+KITS = sky130 sg13g2
+CONFIGS = $(foreach kit,$(KITS),signoff/strongarm_$(kit).toml signoff/primitives_$(kit).toml)
 EXTRACTED = build/extracted
+SG13G2_CELLS = strongarm strongarm_rc strongarm_mirror interdigitated_pair common_centroid_pair \
+	cross_coupled_pair current_mirror transmission_gate resistor_array guard_ring
 
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout test unit checks signoff clean
+.PHONY: all layout test unit checks signoff characterise clean
 
 all: layout
 
@@ -19,31 +22,60 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
-# rebuild every layout and netlist from source
+# rebuild every layout and netlist from source, and the own extraction of every SG13G2 cell,
+# which SG13G2 sign-off simulates
 layout: $(INSTALLED)
-	$(PYTHON) -m surpa.build sky130
+	for kit in $(KITS); do $(PYTHON) -m surpa.build $$kit || exit 1; done
+	for cell in $(SG13G2_CELLS); do \
+		$(PYTHON) -m surpa.extract build/sg13g2/gds/$$cell.gds $$cell build/sg13g2/spice/$$cell.spice \
+			build/sg13g2/extracted/$$cell.spice || exit 1; \
+	done
 
 test: unit layout checks signoff
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-# own checks on the built views: mirror symmetry of the extracted netlist, the RC offset
-# over the layout and its mirror image, and each bench's time step
+# own checks on the built views: a pair ring of its own around every pair, the own IHP latch-up
+# and wide-metal rules on every SG13G2 layout, mirror symmetry of the extracted netlists, the RC
+# offset over the layout and its mirror image, and each bench's time step
 checks: layout
+	for kit in $(KITS); do \
+		for cell in strongarm interdigitated_pair common_centroid_pair; do \
+			$(PYTHON) -m surpa.checks.rings build/$$kit/gds/$$cell.gds $$cell --kit $$kit || exit 1; \
+		done; \
+	done
+	for gds in build/sg13g2/gds/*.gds; do \
+		$(PYTHON) -m surpa.checks.ihp_rules $$gds $$(basename $$gds .gds) || exit 1; \
+	done
 	signoff extract signoff/strongarm_sky130.toml strongarm strongarm_rc strongarm_mirror
+	signoff extract signoff/primitives_sky130.toml interdigitated_pair common_centroid_pair
+	signoff extract -D own_extraction= signoff/strongarm_sg13g2.toml strongarm --to $(EXTRACTED)/sg13g2
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/strongarm.spice --pair p:q --pair xp:xq --limit-af 5
+	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/sg13g2/strongarm.spice --pair p:q --pair xp:xq --limit-af 5
+	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/interdigitated_pair.spice --pair da:db --limit-af 5
+	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/common_centroid_pair.spice --pair da:db --pair ga:gb --limit-af 5
 	$(PYTHON) -m surpa.measure.rc_offset $(EXTRACTED)/strongarm_rc.spice $(EXTRACTED)/strongarm_mirror.spice
-	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py
+	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py
 
-# every configuration runs whole, and the target fails when any run fails
+# every configuration runs whole, and the target fails when any run fails; the comparator's
+# area is then compared with the bounding boxes
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
-		name=$$(basename $$config .toml); \
-		$(PYTHON) -m surpa.checks.area build/sky130/gds/strongarm.gds strongarm \
-			--report build/signoff/$$name/report.json || status=1; \
-	done; exit $$status
+	done; \
+	for kit in $(KITS); do \
+		$(PYTHON) -m surpa.checks.area build/$$kit/gds/strongarm.gds strongarm \
+			--report build/signoff/strongarm_$$kit/report.json || status=1; \
+	done; \
+	exit $$status
+
+# the datasheet's delay against Vid on the extracted comparator, at tt and at the slowest corner
+# of each kit; not part of make test
+characterise: layout
+	for kit in $(KITS); do \
+		$(PYTHON) -m surpa.measure.delay_table $$kit --corners tt,ss_cold --out doc/delay_table_$$kit.csv || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

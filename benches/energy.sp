@@ -1,8 +1,9 @@
 * StrongARM energy per decision over 8 decisions at alternating input
 .param vdd=1.8 vid=0.001 vicm_frac=0.5
-* largest time step: the coarsest of 5, 10, 20 and 50 ps that keeps every figure
-* within 1% of a 2 ps run (python -m surpa.measure.timestep)
-.param period=4n edge=50p tstep=20p
+* largest time step: one finer than the coarsest of 5, 10, 20 and 50 ps that keeps every
+* figure within 1% of a 2 ps run (python -m surpa.measure.timestep), because at 20 ps the
+* SG13G2 EDP and PDP sit 0.96% from that run
+.param period=4n edge=50p tstep=10p
 
 Xdut inp inn clk outp outn vdd vss strongarm
 Vdd vdd 0 {vdd}

@@ -19,22 +19,22 @@ Findings of the first review
      - high
      - 50 aF more on one drain node of the pair moves the trip point by about 1 mV at 0.5 VDD and 3.4 mV at 0.8 VDD, which fails the ±1 mV decision row.
      - The core is drawn as mirror halves. Each mirror pair of nets that crosses the axis (p and q, xp and xq) runs on two tracks that swap at two crossovers placed as mirror images, with grounded shields on both sides of the tracks. The first drawing, with one crossover per latch pair, left 59 aF between p and q and 77 aF between xp and xq (``signoff extract`` at commit f0e49b2); tracks that faced another pair's crossover gave equal totals but a built-in offset between 1 and 2 mV, so every -1 mV decision went to outp (``signoff run`` and ``signoff sim delay`` at commit bd7ac4b). The shielded drawing leaves 0.4 aF and 1.9 aF (``make checks`` at commit 9eff0bb).
-     - ``make checks`` (``surpa.measure.symmetry`` on the netlist of ``signoff extract``); the decision row at every corner. The stretch row offset_systematic waits for the offset bench, and the search's 30 aF case for the optimiser (both pending).
+     - ``make checks`` (``surpa.measure.symmetry`` on the netlist of ``signoff extract``); the decision row at every corner. The stretch row offset_systematic reads -0.003 mV on SKY130 at every corner; on SG13G2 with the own extraction it misses at 0.8 VDD (0.36 mV at tt) and is listed. The search's 30 aF case waits for the optimiser (pending).
    * - DR-2
      - high
      - With the pair's ring deleted, the block's outer ring still encloses the pair, so a plain ring check passes.
      - The ring check must find the innermost closed ring around each pair enclosing only that pair and its dummies.
-     - Not built yet: the ring check and the fault guard_ring_deleted are pending.
+     - ``python -m surpa.checks.rings`` in ``make checks``, with the test case "block ring present, pair ring missing" in ``tests/test_rings.py``; the fault guard_ring_deleted of ``signoff/strongarm_sky130.toml``, which leaves the input pair's ring out and is caught by that check.
    * - DR-3
      - high
      - With only ``KLAYOUT_PATH`` set, SG13_dev is not registered.
      - The SG13G2 kit module imports ``sg13g2_pycell_lib`` itself.
-     - Not built yet: SG13G2 is pending.
+     - ``surpa/kit/sg13g2.py`` puts the kit's two Python folders on the path and imports the library, and ``tests/test_kit_sg13g2.py`` fails when SG13_dev is missing (a subprocess without those folders must raise ``LibraryMissing``).
    * - DR-4
      - medium
      - ``signoff`` builds nothing, so a patch to generator code changes no built file.
      - Every fault has ``build = "make layout"``.
-     - The faults check of ``signoff/strongarm_sky130.toml``.
+     - The faults checks of ``signoff/strongarm_sky130.toml`` and ``signoff/strongarm_sg13g2.toml``, whose ``make layout`` builds both kits and reruns the own SG13G2 extractor on every SG13G2 cell.
    * - DR-5
      - medium
      - An ideal clock source's net v*i is near zero, so the energy reads about 20% low.
@@ -44,7 +44,7 @@ Findings of the first review
      - medium
      - Halving 0.5 um fingers goes under the kit's minimum width, and ngspice stops.
      - input_w_halved halves M1's finger count in both views.
-     - Not built yet: the fault is pending with the offset bench.
+     - The fault input_w_halved of both comparator configurations: two of M1's four fingers become dummies with their gates on vss, in the template and the layout, and spec:offset fails (|mean| + 3 sigma 100.4 mV on SKY130 and 111.0 mV on SG13G2, against 40 mV).
    * - DR-7
      - medium
      - A noise sweep off the trip point leaves one useful point, and a converged erf fit can be far off.
@@ -69,7 +69,7 @@ Findings of the first review
      - medium
      - Model loading and the noise bench's single process would take CI past 60 minutes on two cores.
      - Bisection and sweeps stay inside one deck, noise points run in parallel, and CI is timed on two cores.
-     - The CI times in the README. The offset and noise benches are not built yet.
+     - The CI times in the README. The offset bench bisects inside one deck. On SG13G2 its runs on the own extractor's netlists are ten times slower than on Magic's, which takes CI over the two-core budget (listed in ``signoff/pending``). The noise bench is not built yet.
 
 Findings of the review of the wire-resistance change
 ----------------------------------------------------
@@ -109,7 +109,7 @@ After the first comparator landed, Magic's RC extraction of it failed the decisi
      - medium
      - Extractor tests of one line, two lines, a via chain or a total capacitance read the same on a layout and its mirror image, so a handed SG13G2 extractor passes them.
      - A test extracts the comparator and its mirror image and requires equal element values under the mirror map and trip points within 0.05 mV.
-     - Not built yet: the extractor's row in ``signoff/pending`` carries the rule.
+     - ``tests/test_extract.py``: the comparator's flat copy and its mirror image extract to equal element values, and (in ``make checks``) their trip points agree within 0.05 mV at Vicm 0.5 and 0.8 VDD; they read +0.096 and +0.362 mV on both (``doc/extraction_sg13g2.md``).
 
 Cases of the second review
 --------------------------

@@ -7,6 +7,7 @@ from pathlib import Path
 from surpa import design, kit as kits
 from surpa.blocks import strongarm
 from surpa.mirror import flat_copy
+from surpa.primitives import reference
 
 # cells whose flat copy and mirror image are extracted with wire resistance for the RC offset check
 RC_CHECKED = ("strongarm",)
@@ -33,6 +34,21 @@ def build(kit_name, out, design_dir=Path("designs")):
                 _write_layout(out, copy, flat_copy(component.cell, copy, mirror))
 
 
+def build_primitives(kit_name, out, design_dir=Path("designs")):
+    """Write the GDS and SPICE of every reference instance in the kit's primitives design file."""
+    path = design_dir / f"primitives_{kit_name}.toml"
+    kit_declared, cells = design.load_primitives(path)
+    if kit_declared != kit_name:
+        raise design.DesignError(f"{path} names kit {kit_declared}, not {kit_name}")
+    kit = kits.load(kit_name)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for name, params in cells.items():
+        component = reference.build(kit, name, params)
+        _write_netlist(out, name, component.spice)
+        _write_layout(out, name, component.owner)
+
+
 def _write_netlist(out, name, text):
     path = out / "spice" / f"{name}.spice"
     path.write_text(text)
@@ -52,8 +68,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args(argv)
     try:
-        build(args.kit, args.out or Path("build") / args.kit)
-    except (design.DesignError, kits.UnknownKit) as error:
+        out = args.out or Path("build") / args.kit
+        build(args.kit, out)
+        build_primitives(args.kit, out)
+    except (design.DesignError, kits.UnknownKit, reference.ReferenceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -24,18 +24,34 @@ class Device:
 def load(path):
     """Read a design file and return its kit name and a dict of cells, each a dict of Device."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from error
-    if "kit" not in data:
-        raise DesignError(f"{path}: no kit named")
+    data = _read(path)
     cells = {}
     for name, table in data.items():
         if name == "kit":
             continue
         cells[name] = _strongarm(path, name, table)
     return data["kit"], cells
+
+
+def load_primitives(path):
+    """Read a primitives design file and return its kit name and a dict of reference instances and their parameters."""
+    path = Path(path)
+    data = _read(path)
+    cells = {name: table for name, table in data.items() if name != "kit"}
+    for name, table in cells.items():
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: {name} must be a table of parameters")
+    return data["kit"], cells
+
+
+def _read(path):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from error
+    if "kit" not in data:
+        raise DesignError(f"{path}: no kit named")
+    return data
 
 
 def _strongarm(path, name, table):

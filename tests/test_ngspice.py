@@ -1,5 +1,6 @@
 """Run decks built from the benches, and figures read from ngspice's output."""
 
+import os
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ from surpa.sim import ngspice
 from surpa.sim.ngspice import SimulationError, bench_deck, figure, model_header
 
 ROOT = Path(__file__).parents[1]
-TRIP = ROOT / "benches" / "trip.sp"
+TRIP = ROOT / "benches" / "offset.sp"
 CELL = Path(__file__).parent / "cases" / "trip" / "offset_half_mv.spice"
 
 
@@ -60,9 +61,82 @@ def test_unknown_kit_and_missing_pdk_root_fail(monkeypatch):
     print("asking for the made-up kit nokit")
     with pytest.raises(SimulationError, match="no models known for kit 'nokit'"):
         model_header("nokit")
+    with pytest.raises(SimulationError, match="no models known for kit 'nokit'"):
+        bench_deck(TRIP, "strongarm", CELL, "nokit")
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
         model_header("sky130")
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        model_header("sg13g2")
+
+
+# SG13G2 models
+
+SG13G2_OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+SG13G2_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+                    ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+
+
+def test_sg13g2_header_names_the_kit_files_and_they_exist():
+    header = model_header("sg13g2", 27).splitlines()
+    print("\n".join(header))
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = [kit / "osdi" / f"{name}.osdi" for name in SG13G2_OSDI]
+    libraries = [f".lib {kit / 'models' / library} {section}" for library, section in SG13G2_LIBRARIES]
+    assert header == ([".control"] + [f"pre_osdi {path}" for path in osdi] + [".endc"] + libraries
+                      + [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}", ".temp 27"])
+    named = [Path(line.split()[1]) for line in header if line.startswith(("pre_osdi ", ".lib ", ".include "))]
+    assert len(named) == 11 and all(path.is_file() for path in named)
+
+    # every compiled model of the kit is loaded, exactly once
+    assert sorted(path.name for path in (kit / "osdi").glob("*.osdi")) == sorted(path.name for path in osdi)
+
+
+def test_sg13g2_header_is_placed_after_the_title():
+    lines = bench_deck(TRIP, "strongarm", CELL, "sg13g2", temp=-40).splitlines()
+    assert lines[0].startswith("* StrongARM trip point")
+    assert lines[1] == ".control" and lines[2].startswith("pre_osdi ")
+    assert lines[14:16] == [".temp -40", f".include {CELL.resolve()}"]
+
+
+def fake_sg13g2(root, missing):
+    kit = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    files = [kit / "osdi" / f"{name}.osdi" for name in SG13G2_OSDI]
+    files += [kit / "models" / library for library, _ in SG13G2_LIBRARIES] + [kit / "models" / "sg13g2_bondpad.lib"]
+    for path in files:
+        if path.name != missing:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("* stand-in\n")
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("psp103.osdi", "OSDI model .*/osdi/psp103.osdi does not exist"),
+    ("r3_cmc.osdi", "OSDI model .*/osdi/r3_cmc.osdi does not exist"),
+    ("cornerMOSlv.lib", "model library .*/models/cornerMOSlv.lib does not exist"),
+    ("cornerDIO.lib", "model library .*/models/cornerDIO.lib does not exist"),
+    ("sg13g2_bondpad.lib", "model file .*/models/sg13g2_bondpad.lib does not exist"),
+])
+def test_missing_sg13g2_model_file_fails(monkeypatch, tmp_path, missing, message):
+    fake_sg13g2(tmp_path, missing)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    print(f"kit without {missing}")
+    with pytest.raises(SimulationError, match=message):
+        model_header("sg13g2")
+
+
+def test_stand_in_sg13g2_kit_gives_a_header(monkeypatch, tmp_path):
+    fake_sg13g2(tmp_path, None)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert model_header("sg13g2").count("pre_osdi ") == 4
+
+
+def test_sg13g2_models_run_in_batch_mode(tmp_path):
+    deck = ("* one SG13G2 nMOS at 1.2 V\n" + model_header("sg13g2")
+            + "Vd d 0 1.2\nVg g 0 1.2\nXn d g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            + ".control\nset num_threads=1\nop\nlet id_ua = -i(vd) * 1e6\nprint id_ua\n.endc\n.end\n")
+    current = figure(ngspice.run(deck, tmp_path), "id_ua")
+    print(f"drain current {current:.1f} uA")
+    assert 100 < current < 2000
 
 
 def test_figures_are_read_with_and_without_the_time_of_an_extreme():
@@ -81,6 +155,8 @@ def test_last_of_repeated_figures_counts():
     ("td_ns =\n", "no number"),
     ("other = 1\n", "printed no td_ns"),
     ("xtd_ns = 1\n", "printed no td_ns"),
+    ("td_ns = nan\n", "no finite number"),
+    ("td_ns = -inf\n", "no finite number"),
 ])
 def test_missing_or_garbled_figure_fails(output, message):
     with pytest.raises(SimulationError, match=message):

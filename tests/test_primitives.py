@@ -6,8 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from surpa import kit as kits
-from surpa.primitives.cross import cross_coupled_pair
-from surpa.primitives.pair import interdigitated_pair, pair_crossing
+from surpa.primitives.cross import cross_coupled_pair, reference as cross_reference
+from surpa.primitives.pair import interdigitated_pair, pair_crossing, reference as pair_reference
 from surpa.primitives.ring import guard_ring
 
 KIT = kits.load("sky130")
@@ -97,3 +97,54 @@ def test_n_ring_sits_in_an_n_well():
     well = kdb.Region(ring.cell.begin_shapes_rec(layout.layer(64, 20)))
     tap = kdb.Region(ring.cell.begin_shapes_rec(layout.layer(65, 44)))
     assert (tap - well).is_empty()
+
+
+# sizes that an area search of the comparator tries
+SEARCH_WIDTHS = (0.42, 0.5, 0.55, 0.7, 0.93, 1.0, 1.2, 1.27, 1.5, 1.61, 2.0, 2.5, 3.0)
+SEARCH_LENGTHS = (0.15, 0.18, 0.3, 0.5, 1.0)
+SPACINGS = {"li": "li.3", "met1": "m1.2", "met2": "m2.2"}
+
+
+def _spacing_errors(draw):
+    """Spacing errors by rule name in the flattened cell that DRAW puts in a new layout."""
+    layout = kdb.Layout()
+    layout.dbu = KIT.DATABASE_UNIT
+    cell = draw(layout).cell
+    errors = {}
+    for layer, name in SPACINGS.items():
+        region = kdb.Region(cell.begin_shapes_rec(layout.layer(*KIT.LAYERS[layer])))
+        count = region.space_check(KIT.rule(name)).count()
+        if count:
+            errors[name] = count
+    return errors
+
+
+def _sweep(label, fingers_list, draw):
+    failures = []
+    for fingers in fingers_list:
+        for w_um in SEARCH_WIDTHS:
+            for l_um in SEARCH_LENGTHS:
+                errors = _spacing_errors(lambda layout: draw(layout, w_um, l_um, fingers))
+                if errors:
+                    failures.append(f"{label} w={w_um} l={l_um} fingers={fingers}: {errors}")
+        print(f"{label}, {fingers} fingers: {len(SEARCH_WIDTHS) * len(SEARCH_LENGTHS)} sizes drawn")
+    return failures
+
+
+def test_interdigitated_pair_keeps_spacing_at_search_sizes():
+    failures = _sweep("interdigitated pair", (4, 8),
+                      lambda layout, w, l, fingers: pair_reference(KIT, layout, "pair", w, l, fingers))
+    print(f"{len(failures)} sizes with spacing errors")
+    assert not failures, "\n".join(failures)
+
+
+def test_cross_coupled_pair_keeps_spacing_at_search_sizes():
+    failures = _sweep("cross-coupled pair", (2, 4),
+                      lambda layout, w, l, fingers: cross_reference(KIT, layout, "latch", w, l, fingers))
+
+    # the comparator's latches contact their gates above the rows
+    for kind in ("n", "p"):
+        failures += _sweep(f"latch, kind {kind}", (2, 4), lambda layout, w, l, fingers: cross_coupled_pair(
+            KIT, layout, "latch", w, l, fingers, kind, side="top", split=kind == "n", shield=True))
+    print(f"{len(failures)} sizes with spacing errors")
+    assert not failures, "\n".join(failures)

@@ -15,8 +15,8 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "trip"
 
 
-def bisection_output(vos_mv=None, bracket=1, undecided=0):
-    lines = [f"steps = 1.700000e+01", f"bracket = {bracket:e}", f"undecided = {undecided:e}"]
+def bisection_output(vos_mv=None, bracket=1, undecided=0, unread=0):
+    lines = [f"steps = 1.700000e+01", f"bracket = {bracket:e}", f"undecided = {undecided:e}", f"unread = {unread:e}"]
     if vos_mv is not None:
         lines.append(f"vos_mv = {vos_mv}")
     return "\n".join(lines) + "\n"
@@ -33,6 +33,7 @@ def test_trip_point_is_read():
     (bisection_output("nan-ish"), "no number"),
     (bisection_output("1.0", bracket=0), "never bracketed"),
     (bisection_output("1.0", undecided=1), "undecided"),
+    (bisection_output("1.0", unread=1), "no output level"),
     ("", "did not finish"),
     ("bracket = 1\n", "did not finish"),
 ])
@@ -106,6 +107,11 @@ def test_undecided_outputs_fail(tmp_path):
         measure_cells(tmp_path, "offset_half_mv.spice", "undecided.spice")
 
 
+def test_output_that_stops_mid_bisection_fails(tmp_path):
+    with pytest.raises(RcOffsetError, match="no output level"):
+        measure_cells(tmp_path, "stops_near_zero.spice", "offset_half_mv.spice")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(RcOffsetError, match="does not exist"):
         measure_cells(tmp_path, "offset_half_mv.spice", "absent.spice")
@@ -123,6 +129,42 @@ def test_command_fails_on_a_missing_run(tmp_path):
     print(result.stderr)
     assert result.returncode == 1
     assert "does not exist" in result.stderr
+
+
+# the decks on each kit
+
+@pytest.mark.parametrize("kit_name, supply, loads", [("sky130", "1.8", ".lib "), ("sg13g2", "1.2", "pre_osdi ")],
+                         ids=["sky130", "sg13g2"])
+def test_runs_take_the_kit_supply_and_the_fine_resolution(monkeypatch, tmp_path, kit_name, supply, loads):
+    monkeypatch.chdir(ROOT)
+    decks = {}
+
+    def bisect(jobs, workers=None):
+        decks.update(jobs)
+        return {key: bisection_output("0.25") for key in jobs}
+
+    monkeypatch.setattr(rc_offset.ngspice, "run_all", bisect)
+    results = rc_offset.measure(CASES / "offset_half_mv.spice", CASES / "offset_half_mv.spice", tmp_path, kit_name)
+    print(f"{kit_name}: {sorted(decks)}")
+    assert sorted(decks) == [("layout", 0.5), ("layout", 0.8), ("mirror", 0.5), ("mirror", 0.8)]
+    assert [result.offset_mv for result in results] == [0.25, 0.25]
+    for (image, fraction), (deck, folder) in decks.items():
+        lines = deck.splitlines()
+        assert f".param vdd={supply} vicm_frac={fraction}" in lines
+        assert ".param span=0.15 resolution=1e-05" in lines
+        assert loads in deck
+        assert folder == tmp_path / f"{image}_vicm_{fraction:g}"
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    print("asking for the made-up kit nokit")
+    result = subprocess.run([sys.executable, "-m", "surpa.measure.rc_offset", str(CASES / "offset_half_mv.spice"),
+                             str(CASES / "offset_half_mv.spice"), "--work", str(tmp_path / "work"), "--kit", "nokit"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "nokit" in result.stderr
+    assert not (tmp_path / "work").exists()
 
 
 # the mirror image

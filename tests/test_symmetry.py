@@ -159,3 +159,12 @@ def test_command_line():
     print(result.stdout, result.stderr)
     assert result.returncode == 1
     assert "p 809.50 aF, q 799.50 aF, difference 10.00 aF, limit 5 aF, FAIL" in result.stdout
+
+
+def test_pieces_of_a_net_fold_into_it(capsys):
+    print("p and q in two pieces each, q__1 10 aF heavier, a cap across each net's own pieces")
+    totals, _ = symmetry.net_totals_af(CASES / "pieces.spice")
+    assert totals["p"] == Decimal("382.4") and totals["q"] == Decimal("392.4")
+    assert "p__1" not in totals and "q__1" not in totals
+    assert run("pieces.spice", "--pair", "p:q", "--limit-af", "9.9") == 1
+    assert run("pieces.spice", "--pair", "p:q", "--limit-af", "10") == 0

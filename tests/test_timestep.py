@@ -1,11 +1,13 @@
 """Bench time steps against 2 ps runs."""
 
+import time
 from pathlib import Path
 
 import pytest
 
 from surpa.measure import timestep
 from surpa.measure.timestep import TimeStepError, coarsest_step, compare, deck_step
+from surpa.sim.ngspice import SimulationError
 
 ROOT = Path(__file__).parents[1]
 
@@ -42,7 +44,7 @@ def test_loser_peak_past_one_percent_fails_the_step():
 
 @pytest.mark.parametrize("coarse, within", [(2.6, True), (2.6499, True), (2.6501, False), (2.5501, True), (2.5499, False)])
 def test_trip_point_just_inside_and_past_0_05_mv(coarse, within):
-    deviation, = compare("trip", output(vos_mv=2.6), output(vos_mv=coarse))
+    deviation, = compare("offset", output(vos_mv=2.6), output(vos_mv=coarse))
     print(deviation)
     assert deviation.within is within
 
@@ -62,7 +64,7 @@ def test_changed_decision_fails():
 ])
 def test_missing_or_garbled_figure_fails(reference, coarse, message):
     with pytest.raises(TimeStepError, match=message):
-        compare("trip", reference, coarse)
+        compare("offset", reference, coarse)
 
 
 def test_share_of_a_zero_reference_fails():
@@ -91,7 +93,7 @@ def test_coarsest_step_of_mismatched_lists_fails():
 
 
 def test_every_bench_sets_its_own_step():
-    for bench in timestep.CASES:
+    for bench in timestep.CASES["sky130"]:
         step = deck_step(ROOT / "benches" / f"{bench}.sp")
         print(f"{bench}: {step}")
         assert step.endswith("p")
@@ -104,24 +106,78 @@ def test_deck_without_a_step_fails(tmp_path):
         deck_step(deck)
 
 
-# each bench at its own step against 2 ps, on the extracted netlists at tt
+# runs of each kit
 
-@pytest.fixture(scope="module")
-def runs():
-    steps = {bench: deck_step(ROOT / "benches" / f"{bench}.sp") for bench in timestep.CASES}
+def test_both_kits_run_the_same_benches():
+    assert list(timestep.CASES["sg13g2"]) == list(timestep.CASES["sky130"])
+    assert {cell for bench_cases in timestep.CASES["sg13g2"].values() for cell, _ in bench_cases} == {"strongarm"}
+
+
+def test_trip_points_are_bisected_to_0_01_mv():
+    for kit_name, kit_cases in timestep.CASES.items():
+        resolutions = {params.get("resolution") for _, params in kit_cases["offset"]}
+        print(f"{kit_name}: offset cases bisected to {resolutions} V")
+        assert resolutions == {1e-5}
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    print("asking for the made-up kit nokit")
+    with pytest.raises(TimeStepError, match="no bench runs known for kit 'nokit'"):
+        timestep.cases("nokit")
+    with pytest.raises(TimeStepError, match="no bench runs known for kit 'nokit'"):
+        timestep.run_cases(["2p"], tmp_path, tmp_path / "work", kit_name="nokit")
+    assert not (tmp_path / "work").exists()
+
+
+def stand_in_netlists(folder):
+    for cell in ("strongarm", "strongarm_rc"):
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} inp inn clk outp outn vdd vss\n.ends\n")
+
+
+@pytest.mark.parametrize("kit_name, supply, loads", [("sky130", "1.8", ".lib "), ("sg13g2", "1.2", "pre_osdi ")],
+                         ids=["sky130", "sg13g2"])
+def test_decks_take_the_kit_supply_models_and_netlist(monkeypatch, tmp_path, kit_name, supply, loads):
+    monkeypatch.chdir(ROOT)
+    stand_in_netlists(tmp_path)
+    decks = timestep.jobs({"delay": ["2p", "10p"]}, tmp_path, tmp_path / "work", ["delay"], kit_name)
+    print(f"{kit_name}: {sorted(decks)}")
+    assert sorted(decks) == [("delay", 0, "10p"), ("delay", 0, "2p"), ("delay", 1, "10p"), ("delay", 1, "2p")]
+    deck, folder = decks[("delay", 1, "10p")]
+    assert folder == tmp_path / "work" / "delay_1_10p"
+    assert f".param vdd={supply} vid=-0.001 vicm_frac=0.5" in deck.splitlines()
+    assert ".param period=4n edge=50p tstep=10p" in deck.splitlines()
+    assert loads in deck and f".include {(tmp_path / 'strongarm.spice').resolve()}" in deck
+
+
+def test_missing_sg13g2_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SimulationError, match="strongarm.spice does not exist"):
+        timestep.run_cases(["2p"], tmp_path, tmp_path / "work", ["offset"], kit_name="sg13g2")
+    assert not (tmp_path / "work").exists()
+
+
+# each bench at its own step against 2 ps, on each kit's extracted netlists at tt
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def runs(request):
+    kit_name = request.param
+    steps = {bench: deck_step(ROOT / "benches" / f"{bench}.sp") for bench in timestep.CASES[kit_name]}
     ladder = {bench: [timestep.REFERENCE_STEP, step] for bench, step in steps.items()}
-    outputs = timestep.run_cases(ladder, ROOT / "build" / "extracted", ROOT / "build" / "timestep")
-    return steps, outputs
+    started = time.monotonic()
+    outputs = timestep.run_cases(ladder, ROOT / timestep.EXTRACTED[kit_name], ROOT / timestep.WORK[kit_name],
+                                 kit_name=kit_name)
+    print(f"{kit_name}: {len(outputs)} runs took {time.monotonic() - started:.1f} s")
+    return kit_name, steps, outputs
 
 
 @pytest.mark.extracted
-@pytest.mark.parametrize("bench", list(timestep.CASES))
+@pytest.mark.parametrize("bench", list(timestep.CASES["sky130"]))
 def test_bench_step_keeps_its_figures(runs, bench):
-    steps, outputs = runs
+    kit_name, steps, outputs = runs
     failures = []
-    for index in range(len(timestep.CASES[bench])):
+    for index in range(len(timestep.CASES[kit_name][bench])):
         for deviation in compare(bench, outputs[(bench, index, timestep.REFERENCE_STEP)], outputs[(bench, index, steps[bench])]):
-            print(f"{bench} case {index} at {steps[bench]}: {deviation}")
+            print(f"{kit_name} {bench} case {index} at {steps[bench]}: {deviation}")
             if not deviation.within:
                 failures.append(str(deviation))
     assert not failures, failures

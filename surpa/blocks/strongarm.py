@@ -5,7 +5,7 @@ import klayout.db as kdb
 from surpa import templates
 from surpa.component import Component, Port
 from surpa.primitives.cross import cross_coupled_pair, least_drain_x
-from surpa.primitives.pair import interdigitated_pair
+from surpa.primitives.pair import interdigitated_pair, ring_pair
 
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 
@@ -13,7 +13,7 @@ PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 def netlist(kit, devices, name="strongarm", design_file=""):
     """SPICE subcircuit of the comparator, written from its template alone."""
     values = {device: vars(entry) for device, entry in devices.items()}
-    return templates.render("strongarm", name=name, nfet=kit.NFET, pfet=kit.PFET, design_file=design_file, **values)
+    return templates.render(kit, "strongarm", name=name, nfet=kit.NFET, pfet=kit.PFET, design_file=design_file, **values)
 
 
 def layout(kit, devices, name="strongarm"):
@@ -23,7 +23,8 @@ def layout(kit, devices, name="strongarm"):
     with the output inverters' nMOS at the ends, and in an n-well the pMOS latch, the reset
     switches and the inverters' pMOS, under an n+ tap strip. One p+ ring closes the block.
     Clock runs up the axis on Metal3, the tail on two Metal3 trunks beside it, and p and q
-    on Metal3 trunks at the sides.
+    on Metal3 trunks at the sides. The component's geometry lists the Metal2 shields by the
+    supply they are tied to ("vdd", "vss").
     """
     _check_devices(name, devices)
     ly = kdb.Layout()
@@ -58,22 +59,9 @@ def layout(kit, devices, name="strongarm"):
     ring_width = kit.TAP_WIDTH
     pair_y = _grid(ring_bottom + ring_width + kit.RING_MARGIN - pair_box.bottom)
     top.insert(kdb.CellInstArray(pair.cell.cell_index(), kdb.Trans(0, pair_y)))
-    inner = pair_box.moved(0, pair_y).enlarged(kit.RING_MARGIN, kit.RING_MARGIN)
-    pair_ring = kit.ring(draw, inner, "p")
+    pair_ring = ring_pair(kit, draw, pair, pair_y)
     geometry = pair.geometry
-    for port in pair.ports["b"]:
-        box = port.box.moved(0, pair_y)
-        if box.left < 0:
-            draw.rect("li", inner.left - kit.RING_OVERLAP, box.bottom, box.right, box.top)
-        else:
-            draw.rect("li", box.left, box.bottom, inner.right + kit.RING_OVERLAP, box.top)
     pair_middle = pair_y + geometry["middle"]
-    ring_side = (inner.left + pair_ring.left) // 2
-    for port in pair.ports["shield"]:
-        shield = port.box.moved(0, pair_y)
-        draw.rect("met2", ring_side - kit.WIRE_END, shield.bottom, -ring_side + kit.WIRE_END, shield.top)
-        for x in (ring_side, -ring_side):
-            draw.via1(x, (shield.bottom + shield.top) // 2)
     # tail trunks beside the clock trunk
     tail_trunk = _grid(kit.M3_PAD_HALF + rule("m3.2") + kit.M3_TRACK // 2)
     tail_end = max(tail_trunk, tail_drains[-1]) + kit.WIRE_END
@@ -136,7 +124,12 @@ def layout(kit, devices, name="strongarm"):
     tap_bottom = clk_track + kit.TRACK // 2 + kit.RING_MARGIN
     tap_reach = tap_bottom + kit.TAP_STRIP_OVERLAP
     inverter_width = kit.row_width(inverter_p.l_um, 1)
-    inverter_left = reset_left - rule("difftap.3") - inverter_width
+    # the inverters sit past the reset switches or past the nMOS latch, whichever reaches
+    # further out. Where the latch reaches under the reset switches, the inverters' nMOS sit
+    # closer to it than the implant spacing, so one n+ implant is drawn over the gap.
+    latch_left = latch_nmos.geometry["rows"]["a"].x0
+    inverter_left = min(reset_left, latch_left) - rule("difftap.3") - inverter_width
+    shared_implant = latch_left < reset_right
     halves = []
     for sign in (-1, 1):
         x0 = reset_left if sign < 0 else -reset_right
@@ -153,10 +146,16 @@ def layout(kit, devices, name="strongarm"):
         bar = row.y1 + kit.GATE_GAP + kit.BAR // 2
         draw.rect("met1", outer - kit.STRAP // 2, bar, outer + kit.STRAP // 2, clk_track)
         draw.via1(outer, clk_track)
-        # p or q stub from the trunk to the outer column
+        # p or q stub from the trunk to the outer column, lengthened outwards to its least area
+        # where the trunk lands close to the column
         x_trunk = sign * trunk
-        draw.rect("met2", min(outer, x_trunk) - kit.WIRE_END, stub - kit.TRACK // 2, max(outer, x_trunk) + kit.WIRE_END,
-                  stub + kit.TRACK // 2)
+        left, right = min(outer, x_trunk) - kit.WIRE_END, max(outer, x_trunk) + kit.WIRE_END
+        shortfall = max(0, kit.STACK_LANDING - (right - left))
+        if sign < 0:
+            left -= shortfall
+        else:
+            right += shortfall
+        draw.rect("met2", left, stub - kit.TRACK // 2, right, stub + kit.TRACK // 2)
         halves.append((sign, outer, drain))
 
     # clock track over the pMOS row, fed from the axis trunk
@@ -166,13 +165,16 @@ def layout(kit, devices, name="strongarm"):
     draw.rect("met3", -kit.M3_TRACK // 2, clk_bar - kit.M3_PAD_HALF, kit.M3_TRACK // 2, clk_track + kit.M3_PAD_HALF)
 
     # pMOS latch sources up to the tap strip through their outer columns, which also tie its
-    # shield to vdd
-    for net in "ab":
+    # shields to vdd. Where an outer column lies past the shields' ends, as it does from four
+    # fingers on, the shields run on over the ties' pads.
+    shields = {"vdd": [port.box.moved(0, p_y) for port in latch_pmos.ports["shield"]], "vss": []}
+    for net, sign in (("a", -1), ("b", 1)):
         row = p_rows[net]
         column = row.columns[0] if net == "a" else row.columns[-1]
         draw.rect("met1", column - kit.STRAP // 2, row.strap[0] + p_y, column + kit.STRAP // 2, tap_reach)
-        for port in latch_pmos.ports["shield"]:
-            shield = port.box.moved(0, p_y)
+        for shield in shields["vdd"]:
+            if abs(column) - kit.VIA1_PAD_HALF >= shield.right:
+                draw.rect("met2", sign * shield.right, shield.bottom, column + sign * kit.WIRE_END, shield.top)
             draw.via1(column, (shield.bottom + shield.top) // 2)
 
     # output inverters: nMOS in the latch row, pMOS in the well, gates joined by poly
@@ -185,6 +187,10 @@ def layout(kit, devices, name="strongarm"):
         gate = n_row.gates[0]
         half = n_row.length // 2
         draw.rect("poly", gate - half, n_row.y1, gate + half, p_row.y0)
+        if shared_implant:
+            enclosure = rule("nsd.5a")
+            inverter_edge, latch_edge = (n_row.x1, latch_left) if sign < 0 else (n_row.x0, -latch_left)
+            draw.rect("nsdm", inverter_edge, n_y - enclosure, latch_edge, n_y + min(n_row.width, n_height) + enclosure)
         post = gate + sign * kit.INVERTER_POST_OFFSET
         draw.centred("poly", gate, bus, kit.CONTACT + 2 * rule("licon.8a"), kit.CONTACT + 2 * rule("licon.8"))
         draw.centred("licon", gate, bus, kit.CONTACT, kit.CONTACT)
@@ -208,7 +214,7 @@ def layout(kit, devices, name="strongarm"):
     # n-well over the pMOS rows and the tap strip
     tap_left = inverter_left
     tap_box = kdb.Box(tap_left, tap_bottom, -tap_left, tap_bottom + kit.TAP_WIDTH)
-    _tap_strip(kit, draw, tap_box)
+    kit.tap_strip(draw, tap_box)
     well = rule("difftap.8")
     draw.rect("nwell", tap_left - well, p_y - well, -tap_left + well, tap_box.top + rule("difftap.10"))
 
@@ -227,7 +233,7 @@ def layout(kit, devices, name="strongarm"):
             draw.rect("met1", content_inner.left - overlap, y - tie, column, y + tie)
         else:
             draw.rect("met1", column, y - tie, content_inner.right + overlap, y + tie)
-    y = _grid((inner.bottom + inner.top) // 2)
+    y = _grid((pair_ring.bottom + pair_ring.top) // 2)
     draw.rect("met1", content_inner.left - overlap, y - tie, pair_ring.left + overlap, y + tie)
     draw.rect("met1", pair_ring.right - overlap, y - tie, content_inner.right + overlap, y + tie)
 
@@ -239,6 +245,8 @@ def layout(kit, devices, name="strongarm"):
         draw.rect("met2", ring_middle - kit.WIRE_END, shield.bottom, -ring_middle + kit.WIRE_END, shield.top)
         for x in (ring_middle, -ring_middle):
             draw.via1(x, y)
+        shields["vss"].append(shield)
+    shields["vss"] += [port.box.moved(0, pair_y) for port in pair.ports["shield"]]
 
     # inputs leave the pair ring to the sides
     extent = geometry["extent"]
@@ -264,7 +272,7 @@ def layout(kit, devices, name="strongarm"):
     for port, (layer, box) in labels.items():
         draw.pin(layer, port, box)
         ports[port] = Port(port, layer, box)
-    return Component(name, top, netlist(kit, devices, name), ports, owner=ly)
+    return Component(name, top, netlist(kit, devices, name), ports, owner=ly, geometry={"shields": shields})
 
 
 def _grid(value):
@@ -281,17 +289,3 @@ def _check_devices(name, devices):
     if devices["inverter_n"].l_um != devices["inverter_p"].l_um:
         raise ValueError(f"{name}: the inverters' gates are joined in poly, so their lengths must be equal")
 
-
-def _tap_strip(kit, draw, box):
-    """An n+ tap strip with contacts, li and Metal1 along its length, centred on it."""
-    draw.rect("tap", box.left, box.bottom, box.right, box.top)
-    enclosure = kit.rule("nsd.5a")
-    draw.rect("nsdm", box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
-    draw.rect("li", box.left, box.bottom, box.right, box.top)
-    draw.rect("met1", box.left, box.bottom, box.right, box.top)
-    y = (box.bottom + box.top) // 2
-    length = box.right - box.left
-    for offset in kit.spread(length, kit.CONTACT, kit.CONTACT_PITCH):
-        draw.centred("licon", box.left + offset, y, kit.CONTACT, kit.CONTACT)
-    for offset in kit.spread(length, kit.rule("ct.1"), kit.MCON_PITCH):
-        draw.centred("mcon", box.left + offset, y, kit.rule("ct.1"), kit.rule("ct.1"))

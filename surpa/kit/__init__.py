@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "surpa.kit.sky130"}
+KITS = {"sky130": "surpa.kit.sky130", "sg13g2": "surpa.kit.sg13g2"}
 
 
 class UnknownKit(ValueError):

@@ -9,6 +9,8 @@ TECHNOLOGY = "sky130A"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 VDD = 1.8
+# suffix of a size in um in a netlist; the kit's models scale every size by 1e-6 themselves
+MICRON = ""
 
 # layer map (GDS layer, datatype)
 LAYERS = {
@@ -27,7 +29,10 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "poly.res": (66, 13),
+    "rpm": (86, 20),
     "li.label": (67, 5),
+    "li.pin": (67, 16),
     "met1.label": (68, 5),
     "met2.label": (69, 5),
     "met3.label": (70, 5),
@@ -35,6 +40,10 @@ LAYERS = {
     "met2.pin": (69, 16),
     "met3.pin": (70, 16),
 }
+
+# layers of the ring check, by name in LAYERS
+RING_LAYER = "tap"                                         # guard rings, closed ones have a hole
+DEVICE_LAYER = "diff"                                      # device diffusion
 
 # design rules in um, by the kit's rule names
 RULES = {
@@ -48,6 +57,7 @@ RULES = {
     "difftap.8": 0.180,   # n-well enclosure of p+ diffusion
     "difftap.9": 0.340,   # n-well spacing to n+ diffusion
     "difftap.10": 0.180,  # n-well enclosure of n+ tap
+    "difftap.11": 0.130,  # n-well spacing to p+ tap
     "nwell.1": 0.840,     # n-well width
     "licon.1": 0.170,     # contact size
     "licon.2": 0.170,     # contact spacing
@@ -93,6 +103,15 @@ RULES = {
     "nsdm.2": 0.380,      # implant width
     "nsd.5a": 0.125,      # implant enclosure of diffusion
     "nsd.10b": 0.07011,   # tap area, um2
+    "poly.9": 0.480,      # poly resistor spacing to poly, diffusion and tap
+    "licon.1b": 0.190,    # poly resistor contact width
+    "licon.1c": 2.000,    # poly resistor contact length
+    "licon.2b": 0.350,    # poly resistor contact spacing, short edges
+    "licon.2c": 0.510,    # poly resistor contact spacing, long edges
+    "rpm.1a": 1.270,      # rpm width
+    "rpm.3": 0.200,       # rpm enclosure of poly resistor
+    "rpm.4": 0.110,       # psdm enclosure of poly resistor
+    "rpm.5": 0.095,       # npc enclosure of poly resistor
 }
 
 
@@ -143,6 +162,8 @@ JOG_WIDTH = rule("m2.1")                                   # metal2 jog between 
 M2_BAR = 300                                               # metal2 bar over source or drain straps
 SHIELD_WIDTH = 300                                         # metal2 shield beside a pair of tracks
 RING_TIE = 300                                             # metal1 tie to the outer ring, its width
+# metal2 track between a via1 and a via2 close by, its least length for m2.6
+STACK_LANDING = -(-round(RULES["m2.6"] * 1e6) // (TRACK * GRID)) * GRID
 
 # crossovers and pair routing
 BRIDGE_OFFSET = 400                                        # crossing to its metal3 bridge vias
@@ -177,6 +198,22 @@ PIN_SIZE = 200
 PIN_INSET = 100                                            # pin inside the metal it labels
 OUTPUT_PIN_RISE = 400                                      # output pins above the bus
 
+# high-resistance poly resistors; Magic extracts each modelled width, in nm, under its own name
+RES_MODELS = {
+    350: "sky130_fd_pr__res_high_po_0p35",
+    690: "sky130_fd_pr__res_high_po_0p69",
+    1410: "sky130_fd_pr__res_high_po_1p41",
+    2850: "sky130_fd_pr__res_high_po_2p85",
+    5730: "sky130_fd_pr__res_high_po_5p73",
+}
+RES_WIDTH_IN_MODEL = True                                  # so a subcircuit gives the length alone
+RES_SLOT_PITCH = rule("licon.1b") + rule("licon.2c")       # contact slots side by side across a wide head
+RES_HEAD = rule("licon.1c") + rule("licon.8a")             # poly past the body at each end, over its slots
+RES_MIN_LENGTH = rule("licon.2b")                          # body length, so the slots' ends keep apart
+RES_SPACE = rule("poly.9")                                 # body to body in a row
+# poly to a p+ tap, so that the resistor's psdm and the tap's keep their spacing
+RES_TAP_SPACE = rule("rpm.4") + rule("nsdm.1") + rule("nsd.5a")
+
 # check the chosen values against the rules
 assert SD_END >= rule("poly.7")
 assert GATE_GAP + rule("licon.8") >= rule("licon.9")
@@ -185,6 +222,7 @@ assert LI_COLUMN_MIN * CONTACT / 1e6 >= RULES["li.6"]
 assert STRAP * MCON_PAD_LENGTH / 1e6 >= RULES["m1.6"]
 assert SHIELD_GAP - TRACK // 2 - SHIELD_WIDTH // 2 >= rule("m2.2")
 assert BRIDGE_OFFSET - VIA2_PAD_HALF - JOG_WIDTH // 2 >= rule("m2.2")
+assert RES_TAP_SPACE >= rule("poly.9")
 
 
 class Drawing:
@@ -333,6 +371,88 @@ def row_width(l_um, gate_count):
     return 2 * SD_END + gate_count * nm(l_um) + (gate_count - 1) * SD_INNER
 
 
+@dataclass
+class Resistor:
+    """One straight res_high_po, as drawn; boxes in database units."""
+
+    model: str
+    width: int
+    length: int
+    poly: kdb.Box
+    body: kdb.Box
+    heads: tuple
+
+
+def resistor_model(w_um):
+    """The subcircuit that Magic extracts for a res_high_po W_UM wide; widths with no model are refused."""
+    width = nm(w_um)
+    if width not in RES_MODELS:
+        known = ", ".join(f"{value / 1000:g}" for value in RES_MODELS)
+        raise ValueError(f"res_high_po width {w_um} um has no model in the kit, which models {known} um")
+    return RES_MODELS[width]
+
+
+def resistor(drawing, w_um, l_um, x0, y0, implants=True):
+    """Draw a straight res_high_po with its poly's left edge at x0 and its body running up from y0.
+
+    The body (poly.res, the length Magic extracts) is L_UM long, and a contact head on each end
+    carries the kit's resistor contact slots with li, mcons and Metal1 over them. IMPLANTS=False
+    leaves psdm, npc and rpm to the caller, who draws resistor_implants once over a row of resistors.
+    Returns the resistor with the Metal1 of its bottom and top heads.
+    """
+    model = resistor_model(w_um)
+    width, length = nm(w_um), nm(l_um)
+    if length < RES_MIN_LENGTH:
+        raise ValueError(f"res_high_po length {l_um} um is under the kit's {RULES['licon.2b']} um")
+    x1, y1 = x0 + width, y0 + length
+    poly = drawing.rect("poly", x0, y0 - RES_HEAD, x1, y1 + RES_HEAD)
+    body = drawing.rect("poly.res", x0, y0, x1, y1)
+    if implants:
+        resistor_implants(drawing, poly)
+
+    # contact slots across each head from the body's end (licon.1b by licon.1c), licon.8a inside
+    # the poly's sides and licon.2c apart
+    usable = width - 2 * rule("licon.8a") - rule("licon.1b")
+    count = usable // RES_SLOT_PITCH + 1
+    first = x0 + (width - (count - 1) * RES_SLOT_PITCH) // 2
+    slots = [first + index * RES_SLOT_PITCH for index in range(count)]
+
+    # li over the whole head and past the slots by li.5, mcons over each slot, Metal1 over the mcons
+    heads = []
+    for start, sign in ((y0, -1), (y1, 1)):
+        end = start + sign * rule("licon.1c")
+        for x in slots:
+            drawing.rect("licon", x - rule("licon.1b") // 2, start, x + rule("licon.1b") // 2, end)
+        li = drawing.rect("li", x0, start - sign * rule("li.5"), x1, start + sign * RES_HEAD)
+        first_mcon = li.bottom + LI_MCON_MARGIN + rule("ct.1") // 2
+        last_mcon = li.top - LI_MCON_MARGIN - rule("ct.1") // 2
+        rows = list(range(first_mcon, last_mcon + 1, MCON_PITCH))
+        slack = (last_mcon - rows[-1]) // 2 // GRID * GRID
+        for x in slots:
+            for y in rows:
+                drawing.centred("mcon", x, y + slack, rule("ct.1"), rule("ct.1"))
+        heads.append(drawing.rect("met1", slots[0] - STRAP // 2, rows[0] + slack - rule("ct.1") // 2 - rule("m1.5"),
+                                  slots[-1] + STRAP // 2, rows[-1] + slack + rule("ct.1") // 2 + rule("m1.5")))
+    return Resistor(model, width, length, poly, body, tuple(heads))
+
+
+def resistor_implants(drawing, poly):
+    """Draw psdm, npc and rpm over the resistor poly in box POLY with the kit's enclosures (rpm.3 to rpm.5)."""
+    drawing.rect("psdm", *_enlarged(poly, rule("rpm.4")))
+    drawing.rect("npc", *_enlarged(poly, rule("rpm.5")))
+
+    # rpm grown about its centre to its least width
+    marker = poly.enlarged(rule("rpm.3"), rule("rpm.3"))
+    grow_x = max(0, rule("rpm.1a") - marker.width() + 2 * GRID - 1) // (2 * GRID) * GRID
+    grow_y = max(0, rule("rpm.1a") - marker.height() + 2 * GRID - 1) // (2 * GRID) * GRID
+    drawing.rect("rpm", *_enlarged(marker, grow_x, grow_y))
+
+
+def _enlarged(box, dx, dy=None):
+    dy = dx if dy is None else dy
+    return box.left - dx, box.bottom - dy, box.right + dx, box.top + dy
+
+
 def gate_bar(drawing, row, first, last, side, contacts=(), metal=()):
     """Join gates FIRST to LAST of a row with a poly bar above ("top") or below ("bottom") it.
 
@@ -406,6 +526,25 @@ def ring(drawing, box, kind, width=None):
             x, y = (ax + offset, ay) if horizontal else (ax, ay + offset)
             drawing.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
     return outer
+
+
+def tap_strip(drawing, box):
+    """An n+ tap strip over BOX with contacts, li and Metal1, the cuts in a line along its longer side."""
+    drawing.rect("tap", box.left, box.bottom, box.right, box.top)
+    enclosure = rule("nsd.5a")
+    drawing.rect("nsdm", box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
+    drawing.rect("li", box.left, box.bottom, box.right, box.top)
+    drawing.rect("met1", box.left, box.bottom, box.right, box.top)
+    horizontal = box.width() >= box.height()
+    length = box.width() if horizontal else box.height()
+    middle = box.center()
+    for size, pitch, layer in ((CONTACT, CONTACT_PITCH, "licon"), (rule("ct.1"), MCON_PITCH, "mcon")):
+        for offset in spread(length, size, pitch):
+            if horizontal:
+                drawing.centred(layer, box.left + offset, middle.y, size, size)
+            else:
+                drawing.centred(layer, middle.x, box.bottom + offset, size, size)
+    return box
 
 
 def spread(length, size, pitch):

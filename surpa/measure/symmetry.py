@@ -100,11 +100,13 @@ def net_totals_af(netlist):
             raise SymmetryError(f"{path}:{number}: {error}") from error
         scopes.add(scope)
 
-        # Skip a capacitor shorted on one net, because it loads nothing
-        if first.lower() == second.lower():
+        # Fold the pieces of a net with wire resistance (NET__piece) into the net, and skip a
+        # capacitor shorted on one net, because it loads nothing
+        first, second = _net(first), _net(second)
+        if first == second:
             continue
-        totals[first.lower()] += value_af
-        totals[second.lower()] += value_af
+        totals[first] += value_af
+        totals[second] += value_af
 
     if not scopes:
         raise SymmetryError(f"netlist {path} holds no capacitors")
@@ -113,6 +115,10 @@ def net_totals_af(netlist):
         raise SymmetryError(f"netlist {path} is not flat: capacitors in {names}")
     totals.default_factory = None
     return totals, text
+
+
+def _net(node):
+    return node.lower().split("__")[0]
 
 
 def _missing_net(netlist, text, totals, name):

@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from surpa import kit
 from surpa.sim import ngspice
 
 REFERENCE_STEP = "2p"
@@ -18,16 +19,34 @@ TOLERANCES = {
     "energy": {"e_fj": ("percent", 1.0), "edp_fj_ns": ("percent", 1.0), "pdp_fj": ("percent", 1.0),
                "td_mean_ns": ("percent", 1.0)},
     "vicm": {"wrong": ("equal", 0.0), "loser_peak": ("percent", 1.0), "winner_peak": ("percent", 1.0)},
-    "trip": {"vos_mv": ("absolute", 0.05)},
+    "offset": {"vos_mv": ("absolute", 0.05)},
 }
 
-# the runs of each bench, on the comparator's C or RC netlist at tt
+# the runs of each bench on each kit, at tt on the comparator's extracted netlists; make checks
+# extracts only the C netlist on SG13G2, so its trip point is bisected on that one at 0.5 and 0.8 VDD.
+# The trip points are bisected to 0.01 mV, because the bench's own 0.1 mV would move them by up
+# to 0.05 mV between two time steps.
+FINE = 1e-5
 CASES = {
-    "delay": [("strongarm", {"vid": 0.001}), ("strongarm", {"vid": -0.001})],
-    "energy": [("strongarm", {})],
-    "vicm": [("strongarm", {"vicm_frac": fraction}) for fraction in (0.5, 0.6, 0.7, 0.8)],
-    "trip": [("strongarm", {"vicm_frac": 0.8}), ("strongarm_rc", {"vicm_frac": 0.5}), ("strongarm_rc", {"vicm_frac": 0.8})],
+    "sky130": {
+        "delay": [("strongarm", {"vid": 0.001}), ("strongarm", {"vid": -0.001})],
+        "energy": [("strongarm", {})],
+        "vicm": [("strongarm", {"vicm_frac": fraction}) for fraction in (0.5, 0.6, 0.7, 0.8)],
+        "offset": [("strongarm", {"vicm_frac": 0.8, "resolution": FINE}),
+                   ("strongarm_rc", {"vicm_frac": 0.5, "resolution": FINE}),
+                   ("strongarm_rc", {"vicm_frac": 0.8, "resolution": FINE})],
+    },
+    "sg13g2": {
+        "delay": [("strongarm", {"vid": 0.001}), ("strongarm", {"vid": -0.001})],
+        "energy": [("strongarm", {})],
+        "vicm": [("strongarm", {"vicm_frac": fraction}) for fraction in (0.5, 0.6, 0.7, 0.8)],
+        "offset": [("strongarm", {"vicm_frac": fraction, "resolution": FINE}) for fraction in (0.5, 0.8)],
+    },
 }
+
+# where make checks leaves each kit's extracted netlists, and where the runs go
+EXTRACTED = {"sky130": Path("build/extracted"), "sg13g2": Path("build/extracted/sg13g2")}
+WORK = {"sky130": Path("build/timestep"), "sg13g2": Path("build/timestep/sg13g2")}
 
 
 class TimeStepError(ValueError):
@@ -95,20 +114,36 @@ def deck_step(bench_path):
     return found[0]
 
 
-def run_cases(steps, extracted, work, benches=tuple(CASES), workers=None):
-    """Run every case of BENCHES at each step, in parallel; returns {(bench, case index, step): output}.
+def cases(kit_name):
+    """The runs of every bench on KIT_NAME; raise for a kit without any."""
+    if kit_name not in CASES:
+        raise TimeStepError(f"no bench runs known for kit '{kit_name}'")
+    return CASES[kit_name]
 
-    STEPS is a list for every bench, or a dict of lists by bench.
+
+def jobs(steps, extracted, work, benches=None, kit_name="sky130"):
+    """Run decks of every case of BENCHES on KIT_NAME at each step; returns {(bench, case index, step): (deck, folder)}.
+
+    STEPS is a list for every bench, or a dict of lists by bench. BENCHES defaults to every bench.
     """
-    jobs = {}
-    for bench in benches:
-        for index, (cell, params) in enumerate(CASES[bench]):
+    kit_cases = cases(kit_name)
+    supply = kit.load(kit_name).VDD
+    decks = {}
+    for bench in benches or kit_cases:
+        for index, (cell, params) in enumerate(kit_cases[bench]):
             netlist = Path(extracted) / f"{cell}.spice"
             for step in (steps[bench] if isinstance(steps, dict) else steps):
-                deck = ngspice.bench_deck(Path("benches") / f"{bench}.sp", cell, netlist, "sky130", dict(params, tstep=step))
-                jobs[(bench, index, step)] = (deck, Path(work) / f"{bench}_{index}_{step}")
-    print(f"running {len(jobs)} bench runs in {work}", flush=True)
-    outputs = ngspice.run_all(jobs, workers)
+                deck = ngspice.bench_deck(Path("benches") / f"{bench}.sp", cell, netlist, kit_name,
+                                          dict(params, vdd=supply, tstep=step))
+                decks[(bench, index, step)] = (deck, Path(work) / f"{bench}_{index}_{step}")
+    return decks
+
+
+def run_cases(steps, extracted, work, benches=None, workers=None, kit_name="sky130"):
+    """Run the decks of jobs() in parallel, one thread each; returns {(bench, case index, step): output}."""
+    decks = jobs(steps, extracted, work, benches, kit_name)
+    print(f"running {len(decks)} bench runs on {kit_name} in {work}", flush=True)
+    outputs = ngspice.run_all(decks, workers)
     failed = [f"{key}: {output}" for key, output in outputs.items() if isinstance(output, Exception)]
     if failed:
         raise TimeStepError("; ".join(failed))
@@ -117,27 +152,32 @@ def run_cases(steps, extracted, work, benches=tuple(CASES), workers=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surpa.measure.timestep", description=__doc__)
+    parser.add_argument("--kit", default="sky130", choices=sorted(CASES))
     parser.add_argument("--ladder", default=",".join(LADDER), help="coarse steps to try, comma-separated")
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--work", type=Path, default=Path("build/timestep"))
-    parser.add_argument("--bench", action="append", choices=sorted(CASES), help="default: every bench")
+    parser.add_argument("--extracted", type=Path, help="default: build/extracted, or build/extracted/sg13g2")
+    parser.add_argument("--work", type=Path, help="default: build/timestep, or build/timestep/sg13g2")
+    parser.add_argument("--bench", action="append", choices=sorted(CASES["sky130"]), help="default: every bench")
+    parser.add_argument("--workers", type=int, help="parallel runs; default: one a core")
     arguments = parser.parse_args(argv)
     steps = arguments.ladder.split(",")
-    benches = arguments.bench or list(CASES)
+    benches = arguments.bench or list(CASES[arguments.kit])
+    extracted = arguments.extracted or EXTRACTED[arguments.kit]
+    work = arguments.work or WORK[arguments.kit]
 
     try:
-        outputs = run_cases([REFERENCE_STEP] + steps, arguments.extracted, arguments.work, benches)
+        outputs = run_cases([REFERENCE_STEP] + steps, extracted, work, benches, arguments.workers, arguments.kit)
         for bench in benches:
             holds = []
             for step in steps:
                 deviations = []
-                for index in range(len(CASES[bench])):
+                for index in range(len(CASES[arguments.kit][bench])):
                     for deviation in compare(bench, outputs[(bench, index, REFERENCE_STEP)], outputs[(bench, index, step)]):
-                        print(f"{bench} case {index} at {step}: {deviation}")
+                        print(f"{arguments.kit} {bench} case {index} at {step}: {deviation}")
                         deviations.append(deviation)
                 holds.append(all(deviation.within for deviation in deviations))
             coarsest = coarsest_step(steps, holds) or "none"
-            print(f"{bench}: coarsest step within tolerance {coarsest}; the deck sets {deck_step(Path('benches') / f'{bench}.sp')}")
+            print(f"{arguments.kit} {bench}: coarsest step within tolerance {coarsest}; "
+                  f"the deck sets {deck_step(Path('benches') / f'{bench}.sp')}")
     except (TimeStepError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -71,18 +71,29 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     enclosure = rule("nsd.5a")
     draw.rect("nsdm" if kind == "n" else "psdm", rows["a"].x0 - enclosure, -enclosure, rows["b"].x1 + enclosure, height + enclosure)
 
-    # gates: contacted under the innermost drain, led on li to a stack near the axis
+    # gates: contacted under the innermost drain, led on li to a stack near the axis. On long
+    # gates the inner source straps come over the stacks, and where they overhang the diffusion
+    # the stacks' mcons move out on li to keep their pads m1.2 clear of the straps
+    y_mcon = bar
+    clear = rule("m1.2") + kit.MCON_PAD_LENGTH // 2
+    strap_bottom, strap_top = rows["b"].strap
+    for x in rows["b"].columns[0::2]:
+        if abs(x - kit.GATE_STACK_OFFSET) - kit.STRAP < rule("m1.2"):
+            y_mcon = max(y_mcon, strap_top + clear) if side == "top" else min(y_mcon, strap_bottom - clear)
     for net, direction in (("a", -1), ("b", 1)):
         x = drains[net][0]
         kit.gate_bar(draw, rows[net], 0, fingers - 1, side, contacts=[x])
         post = direction * kit.GATE_STACK_OFFSET
         lead = kit.CONTACT // 2
         draw.rect("li", min(x, post) - lead, bar - lead, max(x, post) + lead, bar + lead)
-        draw.mcon(post, bar)
+        if y_mcon != bar:
+            half = rule("ct.1") // 2
+            draw.rect("li", post - lead, min(bar, y_mcon - half), post + lead, max(bar, y_mcon + half))
+        draw.mcon(post, y_mcon)
         gate_net = "b" if net == "a" else "a"
         y = track(gate_net, post)
-        draw.rect("met1", post - kit.STRAP // 2, min(bar, far - kit.VIA1_PAD_HALF), post + kit.STRAP // 2,
-                  max(bar, far + kit.VIA1_PAD_HALF))
+        draw.rect("met1", post - kit.STRAP // 2, min(y_mcon, far - kit.VIA1_PAD_HALF), post + kit.STRAP // 2,
+                  max(y_mcon, far + kit.VIA1_PAD_HALF))
         draw.via1(post, y, horizontal=False)
 
     # tracks and the two crossovers
@@ -109,7 +120,7 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
         joined = bars["a"] + bars["b"]
         draw.rect("met2", joined.left, joined.bottom, joined.right, joined.top)
 
-    spice = templates.render("cross_coupled_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers, split=split,
+    spice = templates.render(kit, "cross_coupled_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers, split=split,
                              model=kit.NFET if kind == "n" else kit.PFET)
     ports = {
         "da": Port("da", "met1", kdb.Box(drains["a"][0] - kit.STRAP // 2, 0, drains["a"][0] + kit.STRAP // 2, height)),
@@ -125,6 +136,23 @@ def cross_coupled_pair(kit, layout, name, w_um, l_um, fingers, kind="n", side="b
     geometry = {"rows": rows, "near": near, "far": far, "drains": drains, "middle": middle, "inner": inner,
                 "crossing": crossing, "extent": extent}
     return Component(name, cell, spice, ports, geometry=geometry)
+
+
+def reference(kit, layout, name, w_um, l_um, fingers):
+    """An nMOS pair in a p+ ring, which is the body port b, as signed off on its own."""
+    top = layout.create_cell(name)
+    draw = kit.Drawing(top)
+    pair = cross_coupled_pair(kit, layout, f"{name}_devices", w_um, l_um, fingers, "n")
+    top.insert(kdb.CellInstArray(pair.cell.cell_index(), kdb.Trans()))
+    inner = pair.cell.bbox().enlarged(kit.RING_MARGIN, kit.RING_MARGIN)
+    ring = kit.ring(draw, inner, "p")
+    ports = {key: pair.ports[key] for key in ("da", "db", "s")}
+    ports["b"] = Port("b", "met1", kdb.Box(ring.left, ring.bottom, ring.right, ring.bottom + kit.TAP_WIDTH))
+    for key, port in ports.items():
+        draw.pin(port.layer, key, port.box)
+    spice = templates.render(kit, "cross_coupled_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers, split=False,
+                             model=kit.NFET)
+    return Component(name, top, spice, ports, geometry=pair.geometry)
 
 
 def crossover_span(kit, l_um, fingers, inner):

@@ -87,12 +87,20 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
 
     # unit gates: one bar under each unit, contacted under its drain, down past both gate
     # tracks (ga near, gb far), so that every gate strap carries equal metal; the inputs are
-    # driven from low impedance, so their tracks need no crossover
+    # driven from low impedance, so their tracks need no crossover. At widths where the drain
+    # straps overhang the diffusion, every unit's mcon moves down on li alike, to keep its pad
+    # m1.2 clear of the strap above
+    clear = kit.rule("m1.2") + kit.MCON_PAD_LENGTH // 2
     for index in range(2 * units):
         first = dummies + 2 * index
         x = row.columns[first + 1]
-        y_bar = kit.gate_bar(draw, row, first, first + 1, "bottom", contacts=[x], metal=[x])
-        draw.rect("met1", x - kit.STRAP // 2, gate_far - kit.VIA1_PAD_HALF, x + kit.STRAP // 2, y_bar)
+        y_bar = kit.gate_bar(draw, row, first, first + 1, "bottom", contacts=[x])
+        y_mcon = min(y_bar, min(row.strap[0], row.y0) - clear)
+        if y_mcon != y_bar:
+            half = kit.rule("ct.1") // 2
+            draw.rect("li", x - kit.CONTACT // 2, y_mcon - half, x + kit.CONTACT // 2, y_bar)
+        draw.mcon(x, y_mcon)
+        draw.rect("met1", x - kit.STRAP // 2, gate_far - kit.VIA1_PAD_HALF, x + kit.STRAP // 2, y_mcon)
         draw.via1(x, gate_near if index % 2 == 0 else gate_far, horizontal=False)
     for y in (gate_near, gate_far):
         draw.rect("met2", -extent, y - kit.TRACK // 2, extent, y + kit.TRACK // 2)
@@ -107,7 +115,7 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
         end = x0 - kit.DUMMY_LEAD_END if first == 0 else -x0 + kit.DUMMY_LEAD_END
         leads.append(draw.rect("li", min(x, end), y_bar - kit.CONTACT // 2, max(x, end), y_bar + kit.CONTACT // 2))
 
-    spice = templates.render("interdigitated_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers,
+    spice = templates.render(kit, "interdigitated_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers,
                              dummies=dummies, model=kit.NFET if kind == "n" else kit.PFET)
     half_track, half_trunk, port = kit.TRACK // 2, kit.M3_TRACK // 2, kit.PORT_LENGTH
     ports = {
@@ -123,6 +131,47 @@ def interdigitated_pair(kit, layout, name, w_um, l_um, fingers, dummies=1, kind=
     component.geometry = {"row": row, "trunk": trunk, "near": near, "far": far, "gate_near": gate_near,
                           "gate_far": gate_far, "middle": middle, "extent": extent}
     return component
+
+
+def ring_pair(kit, draw, pair, y):
+    """Draw a p+ guard ring around PAIR placed at height Y and tie its dummy gates and shields to it.
+
+    Returns the ring's outer box; the ring is the pair's body net b.
+    """
+    inner = pair.cell.bbox().moved(0, y).enlarged(kit.RING_MARGIN, kit.RING_MARGIN)
+    outer = kit.ring(draw, inner, "p")
+    for port in pair.ports["b"]:
+        box = port.box.moved(0, y)
+        if box.left < 0:
+            draw.rect("li", inner.left - kit.RING_OVERLAP, box.bottom, box.right, box.top)
+        else:
+            draw.rect("li", box.left, box.bottom, inner.right + kit.RING_OVERLAP, box.top)
+    ring_side = (inner.left + outer.left) // 2
+    for port in pair.ports["shield"]:
+        shield = port.box.moved(0, y)
+        draw.rect("met2", ring_side - kit.WIRE_END, shield.bottom, -ring_side + kit.WIRE_END, shield.top)
+        for x in (ring_side, -ring_side):
+            draw.via1(x, (shield.bottom + shield.top) // 2)
+    return outer
+
+
+def reference(kit, layout, name, w_um, l_um, fingers, dummies=1):
+    """The pair in its own p+ ring, which is the body port b, as signed off on its own.
+
+    The pair's own cell is named NAME_core_pair, so that the ring check takes it for a pair.
+    """
+    top = layout.create_cell(name)
+    draw = kit.Drawing(top)
+    pair = interdigitated_pair(kit, layout, f"{name}_core_pair", w_um, l_um, fingers, dummies, "n")
+    top.insert(kdb.CellInstArray(pair.cell.cell_index(), kdb.Trans()))
+    ring = ring_pair(kit, draw, pair, 0)
+    ports = {key: pair.ports[key] for key in ("da", "db", "ga", "gb", "s")}
+    ports["b"] = Port("b", "met1", kdb.Box(ring.left, ring.bottom, ring.right, ring.bottom + kit.TAP_WIDTH))
+    for key, port in ports.items():
+        draw.pin(port.layer, key, port.box)
+    spice = templates.render(kit, "interdigitated_pair", name=name, w_um=w_um, l_um=l_um, fingers=fingers,
+                             dummies=dummies, model=kit.NFET)
+    return Component(name, top, spice, ports, geometry=pair.geometry)
 
 
 def pair_crossing(kit, l_um, fingers, least=0):

@@ -1,5 +1,6 @@
 """Batch ngspice runs of bench decks on extracted netlists."""
 
+import math
 import os
 import re
 import shutil
@@ -7,8 +8,23 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-# model library of each kit, below $PDK_ROOT, with the section of the typical corner
-MODELS = {"sky130": ("sky130A/libs.tech/combined/sky130.lib.spice", "tt")}
+# models of each kit below $PDK_ROOT: compiled device models, and the libraries with the
+# sections of the typical corner
+SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice"
+MODELS = {
+    "sky130": {
+        "osdi": [],
+        "libraries": [("sky130A/libs.tech/combined/sky130.lib.spice", "tt")],
+        "includes": [],
+    },
+    "sg13g2": {
+        "osdi": [f"{SG13G2_MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")],
+        "libraries": [(f"{SG13G2_MODELS}/models/{library}", section) for library, section in (
+            ("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))],
+        "includes": [f"{SG13G2_MODELS}/models/sg13g2_bondpad.lib"],
+    },
+}
 
 
 class SimulationError(RuntimeError):
@@ -22,11 +38,26 @@ def model_header(kit_name, temp=27):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("$PDK_ROOT is not set")
-    library, section = MODELS[kit_name]
-    path = Path(root) / library
-    if not path.is_file():
-        raise SimulationError(f"model library {path} does not exist")
-    return f".lib {path} {section}\n.temp {temp}\n"
+    models = MODELS[kit_name]
+
+    def located(kind, name):
+        path = Path(root) / name
+        if not path.is_file():
+            raise SimulationError(f"{kind} {path} does not exist")
+        return path
+
+    # load compiled models before the netlist is parsed
+    lines = []
+    if models["osdi"]:
+        # Plain osdi in a .control block runs only after parsing, when every device of the
+        # model has already been refused as an unknown type, so pre_osdi is used instead.
+        lines += [".control"] + [f"pre_osdi {located('OSDI model', name)}" for name in models["osdi"]] + [".endc"]
+
+    # corner libraries at their typical sections
+    lines += [f".lib {located('model library', name)} {section}" for name, section in models["libraries"]]
+    lines += [f".include {located('model file', name)}" for name in models["includes"]]
+    lines.append(f".temp {temp}")
+    return "\n".join(lines) + "\n"
 
 
 def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27):
@@ -101,6 +132,9 @@ def figure(output, name):
     # a max or min measure adds the time of its extreme
     words = re.fullmatch(r"(\S+)(?:\s+at\s*=\s*\S+)?", lines[-1])
     try:
-        return float(words.group(1))
+        value = float(words.group(1))
     except (AttributeError, ValueError):
         raise SimulationError(f"ngspice printed {name} = {lines[-1]!r}, which is no number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"ngspice printed {name} = {lines[-1]!r}, which is no finite number")
+    return value

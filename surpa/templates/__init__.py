@@ -13,6 +13,6 @@ _environment = jinja2.Environment(
 )
 
 
-def render(template, **values):
-    """Render TEMPLATE.spice.j2 with the given values."""
-    return _environment.get_template(f"{template}.spice.j2").render(**values)
+def render(kit, template, **values):
+    """Render TEMPLATE.spice.j2 with the given values, sizes in um written as KIT's models take them."""
+    return _environment.get_template(f"{template}.spice.j2").render(um=kit.MICRON, **values)

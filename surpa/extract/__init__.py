@@ -1,0 +1,1 @@
+"""Own SG13G2 wire R and C extractor."""

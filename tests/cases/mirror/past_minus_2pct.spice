@@ -1,0 +1,5 @@
+* Ideal mirror just past the -2% limit: diode 1 mS, output 0.9795 mS
+.subckt current_mirror din dout s b
+Gdiode din s din s 1m
+Gout dout s din s 0.9795m
+.ends current_mirror

@@ -1,0 +1,2 @@
+kit = "sky130"
+guard_ring = 2.0

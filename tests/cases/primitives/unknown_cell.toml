@@ -1,0 +1,3 @@
+kit = "sky130"
+[spiral_inductor]
+turns = 3

@@ -1,0 +1,6 @@
+kit = "sky130"
+[cross_coupled_pair]
+w_um = 0.55
+l_um = 0.15
+fingers = 2
+colour = "red"

@@ -12,7 +12,7 @@ SURPA runs on a Linux machine with these tools on the PATH:
 | KLayout, Magic, Netgen | DRC, extraction and LVS, run by `signoff` |
 | ngspice | every bench |
 | `signoff` | the project's sign-off command |
-| the SKY130 PDK under `$PDK_ROOT` | device models, rule decks |
+| the SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT` | device models, rule decks, and on SG13G2 the SG13_dev PCells |
 
 `signoff` is a tool the project needs and does not ship. It runs the kit's DRC, LVS and extraction and the project's benches, and holds every figure against the locked specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
@@ -27,18 +27,19 @@ make test     # runs the unit tests, the own checks and signoff run on every con
 
 Each of them creates the virtual environment `.venv` from `pyproject.toml` when it is missing or older than that file, and installs the Python packages from the registry into it. Nothing else needs to run first, and you do not need to activate the environment, because the Makefile puts `.venv/bin` ahead on the PATH of every command it runs.
 
-`make` writes `build/sky130/gds/strongarm.gds` and `build/sky130/spice/strongarm.spice` from `designs/strongarm_sky130.toml`. The layout and the schematic share only the design file, so a fault planted in either is seen by LVS. The build also writes `strongarm_rc`, the same layout flattened, and `strongarm_mirror`, that layout mirrored about its axis with its labels, each with its own schematic, for the RC offset check below.
+`make` builds both kits. For SKY130 it writes `build/sky130/gds/strongarm.gds` and `build/sky130/spice/strongarm.spice` from `designs/strongarm_sky130.toml`, and for SG13G2 the same under `build/sg13g2/` from `designs/strongarm_sg13g2.toml`. The layout and the schematic share only the design file, so a fault planted in either is seen by LVS. The build also writes `strongarm_rc`, the same layout flattened, and `strongarm_mirror`, that layout mirrored about its axis with its labels, each with its own schematic, for the RC offset check below. From `designs/primitives_<kit>.toml` it writes the reference instance of every primitive (see Primitives).
 
 `make test` runs, in this order:
 
 1. `pytest` over `tests/`.
 2. The layout build.
-3. `make checks`, the own checks on the extracted netlists:
-   - `signoff extract` writes the netlists of `strongarm` (capacitance only) and of `strongarm_rc` and `strongarm_mirror` (with wire resistance).
-   - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF.
+3. `make checks`, the own checks on the layouts and the extracted netlists:
+   - `python -m surpa.checks.rings` requires a guard ring of its own around every pair of the comparator and of the two pair primitives, on both kits.
+   - `signoff extract` writes the netlists of `strongarm` (capacitance only), of `strongarm_rc` and `strongarm_mirror` (with wire resistance) and of the two pair primitives on SKY130, and of `strongarm` on SG13G2 (to `build/extracted/sg13g2/`).
+   - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF on both kits, and that of the pair primitives' drains (and of the common-centroid pair's gates) as well.
    - `python -m surpa.measure.rc_offset` runs the RC offset check.
    - `pytest -m extracted tests/test_timestep.py` runs every bench at its own time step and at 2 ps on the extracted netlists at tt, and holds the figures together.
-4. `make signoff`: `signoff run` on every configuration in `signoff/`, each followed by `python -m surpa.checks.area`, which compares the gdstk and KLayout bounding boxes with the area that `signoff` reports.
+4. `make signoff`: `signoff run` on every configuration in `signoff/`, then `python -m surpa.checks.area`, which compares each comparator's gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
 The target fails when any step fails. `.ci/run` installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
 
@@ -56,7 +57,7 @@ signoff sim signoff/strongarm_sky130.toml energy --corner tt --schematic
 | inp, inn | in | differential input, common mode 0.5 to 0.8 VDD |
 | clk | in | high evaluates, low resets |
 | outp, outn | out | buffered decision; outp rises when inp > inn |
-| vdd, vss | supply | 1.8 V on SKY130 |
+| vdd, vss | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 
 The layout is two mirror halves about a vertical axis. The clocked tail sits at the bottom, above it the input pair in its own p+ guard ring, then the nMOS latch with the output inverters' nMOS at the ends, and at the top, in an n-well under an n+ tap strip, the pMOS latch, the reset switches and the inverters' pMOS. One p+ ring closes the block. The clock runs up the axis on Metal3, and p and q run on Metal3 trunks at the sides.
 
@@ -68,7 +69,7 @@ Every distance that the block and primitive code draw with comes from the kit mo
 
 Sign-off simulates the netlist that Magic extracts with capacitance only (`parasitics = "c"`), because Magic's RC extraction is handed. Extracted with wire resistance, the layout's trip point with no mismatch at tt reads +0.279 mV at Vicm 0.5 VDD and +2.568 mV at 0.8 VDD. Its mirror image about the axis, which is the same circuit, reads -0.270 and -2.486 mV. The offset follows the side of the layout, so only half the sum (+0.005 and +0.041 mV) comes from the drawing, and half the difference (0.275 and 2.527 mV) is the extractor's. An exact mirror layout can't cancel a handed extractor. With `parasitics = "rc"` on `strongarm`, the decision row fails in 16 of its 28 runs, at 0.7 and 0.8 VDD at every corner and at 0.6 VDD at sf and ff_hot, and the spec group takes 40 s against 9 s with capacitance only. The trip points come from `python -m surpa.measure.rc_offset ... --time-step 2p`, and the decision runs from `signoff run --only spec` on a copy of commit 7039c1b with that one line added.
 
-Wire resistance is therefore checked by an own measurement of the figure itself. `make checks` extracts `strongarm_rc` and `strongarm_mirror` with resistance, bisects the trip point of each with no mismatch at Vicm 0.5 and 0.8 VDD at tt (four ngspice runs in parallel, one thread each, `benches/trip.sp`), and requires half the sum to lie within ±0.3 mV, the bound of the stretch row offset_systematic. Half the difference is printed as the extractor's handedness, with no limit. A comparison of the mirror nets' resistances can't stand in for this check, because the offset comes from where the extractor hangs capacitance along the resistor network.
+Wire resistance is therefore checked by an own measurement of the figure itself. `make checks` extracts `strongarm_rc` and `strongarm_mirror` with resistance, bisects the trip point of each with no mismatch at Vicm 0.5 and 0.8 VDD at tt (four ngspice runs in parallel, one thread each, `benches/offset.sp` at 0.01 mV), and requires half the sum to lie within ±0.3 mV, the bound of the stretch row offset_systematic. Half the difference is printed as the extractor's handedness, with no limit. A comparison of the mirror nets' resistances can't stand in for this check, because the offset comes from where the extractor hangs capacitance along the resistor network.
 
 | Vicm | Layout | Mirror image | Offset (half the sum) | Handedness (half the difference) |
 | --- | --- | --- | --- | --- |
@@ -92,6 +93,100 @@ The sizes are in `designs/strongarm_sky130.toml`. They were chosen by hand on th
 
 The figures come from `make test` at commit 7039c1b (`signoff run signoff/strongarm_sky130.toml` and `make checks`). The layout is the same to the nm as at commit 9eff0bb, and the delay and energy benches now run at the time steps in the next section. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
+## Primitives
+
+Every primitive is a function of the kit and its parameters that returns the layout cell, the SPICE subcircuit and the ports. Each has a reference instance, drawn from `designs/primitives_sky130.toml` and signed off on its own in `signoff/primitives_sky130.toml`. An nMOS reference sits in a p+ guard ring, which is its body port. The subcircuits come from templates in `surpa/templates/`, one instance a finger, and share only the parameters with the layout.
+
+| Primitive | Reference cell | Ports | Reference size | Area |
+| --- | --- | --- | --- | --- |
+| interdigitated pair | `interdigitated_pair` | da db ga gb s b | nMOS, W 1.0 um, L 0.3 um, 4 fingers a device in one row ABAB, a dummy at each end | 50.4 um2 |
+| common-centroid pair | `common_centroid_pair` | da db ga gb s b | nMOS, W 0.5 um, L 0.3 um, 8 fingers a device in two rows ABBA over BAAB by two-finger units, a dummy at each row end | 60.2 um2 |
+| cross-coupled pair | `cross_coupled_pair` | da db s b | nMOS, W 0.55 um, L 0.15 um, 2 fingers a device | 24.9 um2 |
+| mirror | `current_mirror` | din dout s b | nMOS 1:1, W 1.0 um, L 1.0 um, 4 fingers a side in one row ABBA, a dummy at each end | 70.9 um2 |
+| transmission gate | `transmission_gate` | a b en enb vdd vss | nMOS W 1.0 um and pMOS W 2.0 um side by side, L 0.15 um | 20.9 um2 |
+| resistor array | `resistor_array` | t0 to t8, b | 8 units of res_high_po, W 0.35 um, L 2.0 um, in series with a tap between units, a dummy unit at each end | 85.6 um2 |
+| guard ring | `guard_ring` | ring d g s | p+ ring around a 2 um by 2 um box that holds one nMOS (W 0.42 um, L 0.15 um) | 9.4 um2 |
+
+The guard ring's reference holds one transistor because `signoff`'s LVS refuses a schematic with no device. The transistor's body is the ring, so LVS also shows that the ring ties the substrate inside it.
+
+The resistor is `sky130_fd_pr__res_high_po` drawn by SURPA: a straight poly body under the p+ and poly-resistor implants with the kit's contact slots at both ends. Magic extracts it as `sky130_fd_pr__res_high_po_0p35` (or the model of the other modelled widths, 0.69, 1.41, 2.85 and 5.73 um) with the length of the resistor marker as `l`, and the template names the same. The generator refuses any other width. Neither the kit's KLayout deck nor Magic checks the 0.48 um spacing between resistor bodies (poly.9), so the kit module alone holds it. Every unit of the array, the dummies included, carries the same heads, contacts and Metal1, and the same Metal2 links mirrored on alternate units, and the array is extracted with wire resistance so that the resarray bench sees any difference in the wiring.
+
+The common-centroid pair takes the same place between its rows for A and B only when the finger count is a multiple of 8. At 4 fingers the drain straps of A are the outer ones, and Magic extracts about 64 aF more on da than on db (`signoff extract` and `python -m surpa.measure.symmetry` on the reference drawn with W 1.0 um and 4 fingers). The reference therefore has 8 fingers a device, where `make checks` reads no difference on the drains and on the gates.
+
+### Guard rings
+
+`python -m surpa.checks.rings GDS CELL` takes every instance of a cell whose name ends in `_pair` as a pair. The pair generators name their cells so, and the comparator's latch cells are not pairs. A closed ring is a merged tap polygon with a hole. The innermost closed ring around a pair is the smallest hole that holds all of the pair's diffusion, and it must hold no other diffusion. Therefore the comparator's outer ring never stands in for the input pair's own ring. The check exits 0 when every pair passes, 1 when a pair fails and 2 when the GDS, the cell, a layer or any pair is missing. `make checks` runs it on the comparator and on the two pair primitives, and the fault `guard_ring_deleted` of `signoff/strongarm_sky130.toml` leaves the input pair's ring out and expects the check to fail.
+
+### Figures
+
+| Row | Limit | Figure after extraction | Where |
+| --- | --- | --- | --- |
+| mirror ratio error at 10 uA | ±2% | below 1e-10% | every corner |
+| worst resistor unit against the mean | ±0.5% | -9.5e-7% | worst corner, ff_cold |
+| transmission-gate on-resistance, worst over 0 to VDD (stretch) | none | 12.4 kOhm at tt, 156.9 kOhm at ss_cold, 3.87 kOhm at ff_hot | near mid-supply |
+| pair offset sigma over 40 mismatch samples (stretch) | none | 8.23 mV | tt |
+
+The mirror and resistor rows run with no mismatch. With the output held at the diode's voltage, the mirror's two sides differ only by their extracted wiring capacitance, which does not change a DC current, and the resistor units differ only by their wiring. So the two figures show that the drawing adds no error, not what silicon will give. The reference transmission gate is weak at mid-supply, where both devices are near threshold, and the attenuator will size its own gates.
+
+The areas and figures come from `signoff run signoff/primitives_sky130.toml` (SIGNOFF PASS) in `make test` at commit 513c2bb, and the capacitance figures of the common-centroid pair from `make checks` in the same run.
+
+## SG13G2
+
+The same generators draw SG13G2 through the kit module `surpa/kit/sg13g2.py`. It puts the kit's `libs.tech/klayout/python` and `pycell4klayout-api/source/python` on the Python path and imports `sg13g2_pycell_lib`, which registers the PCell library SG13_dev (setting `KLAYOUT_PATH` alone registers nothing). Every transistor is an instance of the SG13_dev `nmos` or `pmos` PCell (sg13_lv_nmos, sg13_lv_pmos), called with string parameters such as `'2u'` in a layout whose technology is `sg13g2`, and every resistor is an `rppd` PCell with no bends. The generators' own contacts and wiring are drawn over the PCells.
+
+The generators name layers by their SKY130 roles, and the SG13G2 module maps each role one level up its metal stack.
+
+| Role | SG13G2 layer |
+| --- | --- |
+| diff, tap | Activ |
+| poly | GatPoly |
+| licon | Cont |
+| li, mcon | Metal1, Via1 |
+| met1, via1 | Metal2, Via2 |
+| met2, via2 | Metal3, Via3 |
+| met3 | Metal4 |
+| nwell, psdm | NWell, pSD |
+| nsdm, npc | nothing (n+ is Activ outside pSD) |
+
+Port pins are drawn on datatype 2 and their labels on datatype 25 of each metal. The module refuses a finger under 0.3 um, where the PCell widens the diffusion at the contacts and, off the 10 nm grid, draws no contacts at all, and it refuses any size off the 10 nm grid. `signoff` loads the kit's OSDI models and corner libraries itself, so the SG13G2 configurations have no `[spice]` table. Sign-off on SG13G2 simulates the netlists of SURPA's own extractor, which adds every wire's resistance and capacitance from the kit's layer stack and has no handedness (see `doc/extraction_sg13g2.md`). The resistor array alone is signed off on Magic's RC extraction, for the reason given there.
+
+The comparator's sizes are in `designs/strongarm_sg13g2.toml`. The input pair is 0.3 um long and the nMOS latch 0.2 um, because the lv nMOS threshold rises at the shortest lengths: at a gate voltage of 0.6 V at ss and -40 °C, a device 1 um wide conducts 18.9 uA at a length of 0.3 um against 5.4 uA at 0.13 um (an operating point of single devices with the kit's ss models). The sizes were chosen on the extracted netlist, because there the delay was 1.6 times and the energy 1.5 times the schematic's (`signoff sim --schematic` against `signoff run` at these sizes). The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
+
+| Row | Limit | Figure after extraction | Where |
+| --- | --- | --- | --- |
+| delay at ±1 mV | 1.5 ns | 0.863 ns | worst corner, ss_cold |
+| energy per decision | 250 fJ | 127.3 fJ (EDP 72.8 fJ ns) | tt |
+| wrong decisions at ±1 mV, vicm 0.5 to 0.8 VDD | 0 | 0 | every corner |
+| delay at 1.08 V (stretch) | 1.5 ns | 1.468 ns | worst corner, ss_cold |
+| wrong decisions at 1.08 V (stretch) | 0 | 0 | ss_cold, ss_hot, ff_hot |
+| area with guard rings | 400 um2 | 241.8 um2 | layout |
+| p against q, xp against xq | 5 aF | 0.15 aF, 0.67 aF (Magic); 0.54 aF, 14.05 aF (own) | extracted netlist |
+
+| Primitive row | Limit | Figure after extraction | Where |
+| --- | --- | --- | --- |
+| mirror ratio error at 10 uA | ±2% | -0.037% at most (ff_cold) | every corner |
+| worst resistor unit against the mean | ±0.5% | -1.3e-5% at most | every corner |
+| transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
+| pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
+
+The figures come from `.ci/run` on a clean clone at commit aba5a4c (`signoff run` of both SG13G2 configurations on the own extractor's netlists, the resistor array on Magic's, and `make checks`), except the mirror nets' capacitance on Magic's netlist, which `make checks` reads. On Magic's capacitance extraction at commit 2a4b799 the delay read 0.840 ns, the energy 127.8 fJ and the pair's sigma 5.38 mV. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
+
+## Characterisation
+
+| Row | Limit | SKY130 | SG13G2 | Where |
+| --- | --- | --- | --- | --- |
+| offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 23.6 mV | 19.5 mV | tt, Vicm 0.5 VDD |
+| built-in offset with no mismatch (stretch) | ±0.3 mV | -0.003 mV | 0.07 to 0.44 mV (worst ff_hot, 0.8 VDD) | every corner, Vicm 0.5 and 0.8 VDD |
+| kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.8 mV | 72.7 mV | worst corner, ff_hot |
+| EDP (stretch) | none | 152.0 fJ ns | 72.8 fJ ns | tt |
+| FOM, EDP VDD / ICMR (stretch) | none | 276.3 fJ ns | 111.9 fJ ns | tt |
+
+The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`). The noise bench is not built yet.
+
+`make characterise` writes the delay against Vid at tt and ss_cold on each kit's extracted netlist to `doc/delay_table_<kit>.csv`. That target is not part of `make test`.
+
+The figures come from `.ci/run` on a clean clone at commit d984697. SG13G2 parasitics come from SURPA's own extractor.
+
 ## Benches
 
 Benches are plain ngspice decks in `benches/`, shared by every kit. They take the supply from `{vdd}` and print figures as `name = number`.
@@ -99,20 +194,37 @@ Benches are plain ngspice decks in `benches/`, shared by every kit. They take th
 | Bench | Figures | Method | Largest time step |
 | --- | --- | --- | --- |
 | delay | td_ns, loser_peak | clock rising 50% of the second cycle to the winner's last rising 50% crossing in that evaluation | 10 ps |
-| energy | e_fj, edp_fj_ns, pdp_fj | supply energy plus VDD times the clock charge over each high phase, over 8 decisions at alternating ±1 mV, divided by 8 | 20 ps |
+| energy | e_fj, edp_fj_ns, pdp_fj | supply energy plus VDD times the clock charge over each high phase, over 8 decisions at alternating ±1 mV, divided by 8 | 10 ps |
 | vicm | wrong, loser_peak, winner_peak | four decisions at ±1 mV, each after a full decision of the other sign; a decision is wrong when the loser passes 0.2 VDD or the winner stays under 0.8 VDD | 10 ps |
-| trip | vos_mv | trip point by bisection on Vid within ±150 mV to 0.01 mV, each step a fresh transient of two cycles inside one deck; used by the RC offset check | 10 ps |
+| offset | vos_mv, steps, bracket, undecided, unread | trip point by bisection on Vid within ±150 mV to 0.1 mV (0.01 mV for the RC offset check), each step a fresh transient of two cycles inside one deck, the grid shifted by a third of the resolution so that no step lands on Vid = 0; a run whose bracket fails or whose decision is undecided or unread prints no vos_mv | 10 ps |
+| kickback | kick_mv | each input on 100 fF behind 10 MOhm from its source; the peak deviation of either input from its quiescent value over cycles 2 and 3 | 10 ps |
+| icmr | icmr_v, fom_fj_ns | Vicm from VDD/2 outwards in steps of 0.05 VDD, in one process, each side stopping at its first point with a wrong decision at ±1 mV or a delay over 1.5 ns; FOM = EDP VDD / ICMR (the reference thesis, equation 4.19) | 10 ps |
+| mirror | ratio_error_pct | 10 uA into din, dout held at the diode's voltage, (I_out / (ratio I_in) - 1) 100 | operating point |
+| resarray | ratio_error_pct | 10 uA through the string, each unit's resistance from its taps, the unit furthest from the mean of the units (with its sign) | operating point |
+| tgate | ron_ohm, ron_vin_v | en at VDD, enb at 0, 1 mV across the gate centred on each input voltage from 0 to VDD in 10 mV steps, the greatest resistance and where it lies | DC sweep |
+| pair | vos_mv | the interdigitated pair on a 20 uA tail, drains held at 2/3 VDD, gates at VDD/2; the Vid at which both drain currents are equal, swept over ±100 mV in 50 uV steps | DC sweep |
 
-The largest time step is the deck parameter `tstep`. For each bench it is the coarsest of 5, 10, 20 and 50 ps at which every figure stays within 1% of a 2 ps run (0.05 mV for a trip point, and the same count of wrong decisions), on the extracted netlist at tt. `python -m surpa.measure.timestep` runs that ladder, and `make checks` runs each bench at its own step against 2 ps. At commit 7039c1b the next coarser step missed as follows.
+The largest time step is the deck parameter `tstep`. For each bench it is the coarsest of 5, 10, 20 and 50 ps at which every figure stays within 1% of a 2 ps run (0.05 mV for a trip point, and the same count of wrong decisions), on the extracted netlist at tt. The energy bench runs one step finer, at 10 ps, because at 20 ps the SG13G2 EDP and PDP sit 0.96% from the 2 ps run, too close to the bound. `python -m surpa.measure.timestep --kit KIT` runs that ladder, and `make checks` runs each bench at its own step against 2 ps on the extracted netlists of both kits. On SKY130, at commit 7039c1b, the next coarser step missed as follows.
 
 | Bench | Next coarser step | Worst figure there |
 | --- | --- | --- |
 | delay | 20 ps | loser_peak 1.39% low |
 | energy | 50 ps | edp_fj_ns and pdp_fj 3.32% low |
 | vicm | 20 ps | loser_peak 4.3% low at 0.8 VDD |
-| trip | 20 ps | 0.385 mV high, with wire resistance at 0.8 VDD |
+| offset | 20 ps | 0.385 mV high, with wire resistance at 0.8 VDD |
+
+On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and the trip point on the capacitance-only netlist does not move between 5 and 50 ps. With wire resistance (Magic's RC extraction of `strongarm_rc` and `strongarm_mirror`) it holds up to 20 ps and misses by 0.092 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` on the comparator of commit 2a4b799, extracted by Magic.
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
+
+## Known misses
+
+A test case that fails stays in the suite as an expected failure, and each is listed here with its reason.
+
+| Test | Miss |
+| --- | --- |
+| `tests/test_resarray.py::test_kit_deck_checks_the_resistor_spacing` | The kit's KLayout deck has no poly.9 check, so only the kit module holds the 0.48 um spacing between resistor bodies on SKY130. |
+| `tests/test_extract.py::test_own_netlist_holds_mirror_nets_within_5_af` | The own SG13G2 extraction puts 14 aF more on xp than on xq at the latches' double crossovers (`doc/extraction_sg13g2.md`). |
 
 ## CI time
 
@@ -124,5 +236,9 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 2 cores (`taskset -c 0,1`) | 2 min 17 s | 6459f0e |
 | 8 cores | 3 min 3 s | 7039c1b |
 | 2 cores (`taskset -c 0,1`) | 6 min 3 s | 7039c1b |
+| 2 cores (`taskset -c 0,1`) | 5 min 47 s | 513c2bb |
+| 8 cores | 4 min 18 s | 2a4b799 |
+| 2 cores (`taskset -c 0,1`) | 8 min 27 s | cc6b1df |
+| 2 cores (`taskset -c 0,1`) | 17 min 47 s | aba5a4c |
 
-At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance.
+At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. At commit 513c2bb they took 2 min 54 s of the two-core run. Commits 2a4b799 and cc6b1df add both SG13G2 configurations, the SG13G2 checks and the SG13G2 time-step runs. Other jobs shared the machine during the runs at 2a4b799 and cc6b1df, so those two times are upper bounds. At commit aba5a4c SG13G2 sign-off runs on the own extractor's netlists, whose wire resistors make the SG13G2 benches several times slower than on Magic's capacitance-only netlists, and three other jobs shared the machine during that run.
