@@ -38,7 +38,8 @@ unit: $(INSTALLED)
 
 # own checks on the built views: a pair ring of its own around every pair, the own IHP latch-up
 # and wide-metal rules on every SG13G2 layout, mirror symmetry of the extracted netlists, the RC
-# offset over the layout and its mirror image, and each bench's time step
+# offset over the layout and its mirror image, each bench's time step, and the noise bench's
+# sampled reset noise on node p against kT/C
 checks: layout
 	for kit in $(KITS); do \
 		for cell in strongarm interdigitated_pair common_centroid_pair; do \
@@ -56,7 +57,7 @@ checks: layout
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/interdigitated_pair.spice --pair da:db --limit-af 5
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/common_centroid_pair.spice --pair da:db --pair ga:gb --limit-af 5
 	$(PYTHON) -m surpa.measure.rc_offset $(EXTRACTED)/strongarm_rc.spice $(EXTRACTED)/strongarm_mirror.spice
-	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py
+	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py
 
 # every configuration runs whole, and the target fails when any run fails; the comparator's
 # area is then compared with the bounding boxes

@@ -64,7 +64,7 @@ TRANSISTORS = {
 }
 PORTS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 RESET_NETS = ("p", "q", "xp", "xq")
-TRIP_BENCHES = (ROOT / "benches" / "offset.sp", ROOT / "benches" / "trip.sp")
+TRIP_BENCH = ROOT / "benches" / "offset.sp"
 
 
 class NoiseBenchError(RuntimeError):
@@ -329,9 +329,9 @@ def sweep_deck(header, netlist, cell, vdd, transistors, ports, vid, seed, source
 
 def trip_deck(header, netlist, cell, vdd):
     """The project's bisection deck with signoff's header and netlist, at the bench's supply and Vicm."""
-    bench = next((path for path in TRIP_BENCHES if path.is_file()), None)
-    if bench is None:
-        raise NoiseBenchError(f"no bisection deck: none of {', '.join(str(path) for path in TRIP_BENCHES)}")
+    bench = TRIP_BENCH
+    if not bench.is_file():
+        raise NoiseBenchError(f"no bisection deck: {bench} does not exist")
     lines = bench.read_text().splitlines()
     instance = [index for index, line in enumerate(lines) if line.lower().startswith("xdut ")]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]

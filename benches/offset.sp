@@ -15,6 +15,13 @@ Vinn inn 0 dc {vdd*vicm_frac}
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 
+* KLU solves the netlists with wire resistance 2 to 3 times faster than the default
+* solver and gives the same trip points to the last printed digit on both kits
+* (SG13G2 own extraction at 0.5 and 0.8 VDD, SKY130 C and RC extraction); the
+* other benches keep the default solver, because KLU stops the vicm deck's first
+* time point on SG13G2
+.options klu
+
 .csparam vdd={vdd}
 .csparam vicm={vdd*vicm_frac}
 .csparam span={span}

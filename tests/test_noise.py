@@ -195,7 +195,7 @@ def test_trip_deck_takes_the_header_netlist_and_supply(tmp_path):
 
 
 def test_missing_bisection_deck_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(noise, "TRIP_BENCHES", (tmp_path / "offset.sp", tmp_path / "trip.sp"))
+    monkeypatch.setattr(noise, "TRIP_BENCH", tmp_path / "offset.sp")
     with pytest.raises(NoiseBenchError, match="no bisection deck"):
         noise.trip_deck(tmp_path / "header.spice", tmp_path / "cells.spice", "strongarm", 1.8)
 

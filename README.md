@@ -197,6 +197,7 @@ Benches are plain ngspice decks in `benches/`, shared by every kit. They take th
 | energy | e_fj, edp_fj_ns, pdp_fj | supply energy plus VDD times the clock charge over each high phase, over 8 decisions at alternating ±1 mV, divided by 8 | 10 ps |
 | vicm | wrong, loser_peak, winner_peak | four decisions at ±1 mV, each after a full decision of the other sign; a decision is wrong when the loser passes 0.2 VDD or the winner stays under 0.8 VDD | 10 ps |
 | offset | vos_mv, steps, bracket, undecided, unread | trip point by bisection on Vid within ±150 mV to 0.1 mV (0.01 mV for the RC offset check), each step a fresh transient of two cycles inside one deck, the grid shifted by a third of the resolution so that no step lands on Vid = 0; a run whose bracket fails or whose decision is undecided or unread prints no vos_mv | 10 ps |
+| noise | sigma_mv, mean_mv, sigma_error_mv, noise_density_ratio, ktc_ratio | command bench `benches/noise.py`: the reset bias and one pre-amplification give the hold voltage of xp and xq; at that bias each transistor's gm, and a `.noise` run with the kit's models that must agree with 4 k T gamma gm within 20% from 0.3 to 3 GHz; the reset switches carry 4 k T g of their node's conductance while the clock is low, and the sampled variance on p must lie within 20% of kT/C; the trip point with noise off by the offset deck; then 9 points of 200 decisions over ±3 estimated sigmas, one ngspice process each, with seeded trrandom sources; an erf fit that must converge, hold three points between P = 0.05 and 0.95 and give sigma within 10% standard error | 20 ps (the noise sample interval) |
 | kickback | kick_mv | each input on 100 fF behind 10 MOhm from its source; the peak deviation of either input from its quiescent value over cycles 2 and 3 | 10 ps |
 | icmr | icmr_v, fom_fj_ns | Vicm from VDD/2 outwards in steps of 0.05 VDD, in one process, each side stopping at its first point with a wrong decision at ±1 mV or a delay over 1.5 ns; FOM = EDP VDD / ICMR (the reference thesis, equation 4.19) | 10 ps |
 | mirror | ratio_error_pct | 10 uA into din, dout held at the diode's voltage, (I_out / (ratio I_in) - 1) 100 | operating point |
