@@ -92,6 +92,22 @@ def test_sg13g2_header_names_the_kit_files_and_they_exist():
     assert sorted(path.name for path in (kit / "osdi").glob("*.osdi")) == sorted(path.name for path in osdi)
 
 
+@pytest.mark.parametrize("kit_name, process, mismatch, section", [
+    ("sky130", "ss", False, "sky130.lib.spice ss"), ("sky130", "tt", True, "sky130.lib.spice tt_mm"),
+    ("sg13g2", "ss", False, "cornerMOSlv.lib mos_ss"), ("sg13g2", "ff", True, "cornerMOSlv.lib mos_ff_mismatch")])
+def test_header_takes_the_process_corner_and_mismatch(kit_name, process, mismatch, section):
+    header = model_header(kit_name, -40, process, mismatch)
+    print(header)
+    assert section + "\n" in header and ".temp -40" in header
+    if kit_name == "sg13g2":
+        assert "cornerMOShv.lib mos_" + process + "\n" in header and "res_typ" in header
+
+
+def test_unknown_process_fails():
+    with pytest.raises(SimulationError, match="no process corner 'xx'"):
+        model_header("sky130", 27, "xx")
+
+
 def test_sg13g2_header_is_placed_after_the_title():
     lines = bench_deck(TRIP, "strongarm", CELL, "sg13g2", temp=-40).splitlines()
     assert lines[0].startswith("* StrongARM trip point")

@@ -8,33 +8,40 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-# models of each kit below $PDK_ROOT: compiled device models, and the libraries with the
-# sections of the typical corner
+# models of each kit below $PDK_ROOT: compiled device models, and the libraries with their
+# sections, where {process} names the corner and {mismatch} the mismatch section's suffix
 SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice"
 MODELS = {
     "sky130": {
         "osdi": [],
-        "libraries": [("sky130A/libs.tech/combined/sky130.lib.spice", "tt")],
+        "libraries": [("sky130A/libs.tech/combined/sky130.lib.spice", "{process}{mismatch}")],
         "includes": [],
+        "mismatch": "_mm",
     },
     "sg13g2": {
         "osdi": [f"{SG13G2_MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")],
         "libraries": [(f"{SG13G2_MODELS}/models/{library}", section) for library, section in (
-            ("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))],
+            ("cornerMOSlv.lib", "mos_{process}{mismatch}"), ("cornerMOShv.lib", "mos_{process}"),
+            ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
+            ("cornerDIO.lib", "dio_tt"))],
         "includes": [f"{SG13G2_MODELS}/models/sg13g2_bondpad.lib"],
+        "mismatch": "_mismatch",
     },
 }
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class SimulationError(RuntimeError):
     """A run that could not start, or whose output can't be read."""
 
 
-def model_header(kit_name, temp=27):
-    """The lines that load a kit's typical models at TEMP in Celsius."""
+def model_header(kit_name, temp=27, process="tt", mismatch=False):
+    """The lines that load a kit's transistor models of PROCESS at TEMP in Celsius, with their
+    mismatch sections where MISMATCH is set; passives stay typical."""
     if kit_name not in MODELS:
         raise SimulationError(f"no models known for kit '{kit_name}'")
+    if process not in PROCESSES:
+        raise SimulationError(f"no process corner '{process}'; known: {' '.join(PROCESSES)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("$PDK_ROOT is not set")
@@ -53,17 +60,19 @@ def model_header(kit_name, temp=27):
         # model has already been refused as an unknown type, so pre_osdi is used instead.
         lines += [".control"] + [f"pre_osdi {located('OSDI model', name)}" for name in models["osdi"]] + [".endc"]
 
-    # corner libraries at their typical sections
-    lines += [f".lib {located('model library', name)} {section}" for name, section in models["libraries"]]
+    # corner libraries at the process's sections
+    suffix = models["mismatch"] if mismatch else ""
+    lines += [f".lib {located('model library', name)} {section.format(process=process, mismatch=suffix)}"
+              for name, section in models["libraries"]]
     lines += [f".include {located('model file', name)}" for name in models["includes"]]
     lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27):
+def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27, process="tt", mismatch=False):
     """A run deck: the bench with its device under test renamed to CELL, from NETLIST.
 
-    The kit's typical models are loaded unless KIT_NAME is None, for a netlist of ideal
+    The kit's models of PROCESS are loaded unless KIT_NAME is None, for a netlist of ideal
     elements. PARAMS overrides the bench's own .param values, each of which must be set there.
     """
     bench, netlist = Path(bench), Path(netlist)
@@ -89,7 +98,7 @@ def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27):
             raise SimulationError(f"{bench} sets {name} on {len(hits)} .param lines, not one")
         lines[hits[0]] = pattern.sub(lambda match: match.group(1) + str(value), lines[hits[0]])
 
-    header = (model_header(kit_name, temp) if kit_name else "") + f".include {netlist.resolve()}\n"
+    header = (model_header(kit_name, temp, process, mismatch) if kit_name else "") + f".include {netlist.resolve()}\n"
     return "\n".join([lines[0], header.rstrip("\n")] + lines[1:]) + "\n"
 
 
