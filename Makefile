@@ -6,7 +6,7 @@ INSTALLED = $(VENV)/installed
 KITS = sky130 sg13g2
 CONFIGS = $(foreach kit,$(KITS),signoff/strongarm_$(kit).toml signoff/primitives_$(kit).toml)
 EXTRACTED = build/extracted
-SG13G2_CELLS = strongarm strongarm_rc strongarm_mirror interdigitated_pair common_centroid_pair \
+SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigitated_pair common_centroid_pair \
 	cross_coupled_pair current_mirror transmission_gate resistor_array guard_ring
 
 # signoff's post scripts call python3, which must be the environment's
@@ -42,7 +42,7 @@ unit: $(INSTALLED)
 # sampled reset noise on node p against kT/C
 checks: layout
 	for kit in $(KITS); do \
-		for cell in strongarm interdigitated_pair common_centroid_pair; do \
+		for cell in strongarm strongarm_hand interdigitated_pair common_centroid_pair; do \
 			$(PYTHON) -m surpa.checks.rings build/$$kit/gds/$$cell.gds $$cell --kit $$kit || exit 1; \
 		done; \
 	done
@@ -57,7 +57,7 @@ checks: layout
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/interdigitated_pair.spice --pair da:db --limit-af 5
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/common_centroid_pair.spice --pair da:db --pair ga:gb --limit-af 5
 	$(PYTHON) -m surpa.measure.rc_offset $(EXTRACTED)/strongarm_rc.spice $(EXTRACTED)/strongarm_mirror.spice
-	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py
+	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py tests/test_mismatch.py
 
 # every configuration runs whole, and the target fails when any run fails; the comparator's
 # area is then compared with the bounding boxes

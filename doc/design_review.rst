@@ -49,12 +49,12 @@ Findings of the first review
      - medium
      - A noise sweep off the trip point leaves one useful point, and a converged erf fit can be far off.
      - The sweep is centred by bisection, and the fit needs three points between P = 0.05 and 0.95 and a standard error under 10%.
-     - Not built yet: the noise bench is pending.
+     - ``benches/noise.py`` centres its nine points on the trip point that the offset deck bisects on the same netlist, and ``surpa.measure.erf_fit`` refuses a fit that does not converge, has fewer than three points between P = 0.05 and 0.95 or a standard error of sigma of 10% or more. ``tests/test_erf_fit.py`` holds synthetic counts of known sigma, the one-point sweep and garbled counts. In ``.ci/run`` at commit f001b3c the fit used 5 and 7 points on SKY130 and SG13G2, with standard errors of 4.0% and 3.8%.
    * - DR-8
      - high
      - The SKY130 mismatch model scales with each instance's size, so a plain A_VT fit underestimates small devices.
      - The fit covers a W by L grid for each device type, one device a finger. The schematic already has one instance a finger.
-     - Not built yet: the mismatch fit is pending.
+     - ``surpa/sizing/mismatch.py`` fits 800 single-finger samples at each point of a 4 by 4 grid of W and L for each device type (``designs/mismatch_<kit>.toml``), with a worst fit error of 3.2% on SKY130 and 5.7% on SG13G2. Its offset estimate of a small comparator lies within 0.6% (SKY130) and 3.3% (SG13G2) of 3 sigma of 40 Monte Carlo trip points, a test in ``make checks`` (``tests/test_mismatch.py``). A plain 3.356 mV um / sqrt(W L) would give 28 mV where the Monte Carlo gives 126 mV on SKY130.
    * - DR-9
      - high
      - The least-area trial sits on its estimated limits and fails a 40-sample run in most draws.
@@ -69,7 +69,7 @@ Findings of the first review
      - medium
      - Model loading and the noise bench's single process would take CI past 60 minutes on two cores.
      - Bisection and sweeps stay inside one deck, noise points run in parallel, and CI is timed on two cores.
-     - The CI times in the README. The offset bench bisects inside one deck. On SG13G2 its runs on the own extractor's netlists are ten times slower than on Magic's, which takes CI over the two-core budget (listed in ``signoff/pending``). The noise bench is not built yet.
+     - The CI times in the README: 45 min 2 s on two cores at commit f001b3c. The offset bench bisects inside one deck, with KLU, which makes the SG13G2 bisections on the own extractor's netlists 2.8 times faster at equal trip points. The noise bench runs its nine points as parallel ngspice processes, and its minutes are set per kit.
 
 Findings of the review of the wire-resistance change
 ----------------------------------------------------
@@ -118,5 +118,5 @@ The second review worked from the plan and the specification alone. The cases be
 
 1. **Delay could be timed on a pulse that both outputs make.** The plan timed the rising output's 50% crossing, which a common glitch of both outputs would satisfy. The delay bench times the winner's last rising crossing in the evaluation, and the vicm bench counts a decision as wrong when the loser passes 0.2 VDD. On the schematic of the first sizing (``signoff sim --schematic``) the loser peaked at 0.053 V at tt and 0.115 V at ff_hot; after extraction the delay bench reads 0.11 V at tt and 0.19 V at ff_hot, against the 0.36 V limit (``signoff run`` at commit 9eff0bb).
 2. **No bench made a decision after one of the opposite sign.** An incomplete reset favours a repeated answer. The vicm bench precedes each ±1 mV decision with a 50 mV decision of the other sign and counts errors on the ±1 mV decisions only. It reads 0 at every corner after extraction (``signoff run`` at commit 9eff0bb); the schematic runs of the first sizing read 0 as well, so the case did not show at these sizes.
-3. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench is not built yet; its pending row carries the rule.
+3. **The noise bench left out the reset switches' sampled noise.** With the clock high the switches are off, so their gm and noise are zero, yet they leave kT/C noise on the internal nodes when they open. The noise bench gives each reset switch a noise current of 4 k T times its node's reset conductance while the clock is low. It fails unless the sampled variance on node p lies within 20% of kT/C, which read 1.079 and 0.941 times kT/C on SKY130 and SG13G2 in ``.ci/run`` at commit f001b3c. ``tests/test_noise.py`` holds the same sources on an RC node and on the extracted comparator's node p to kT/C.
 4. **The attenuator had no common mode.** A divider to vss scales the common mode with the signal and can turn the input pair off. The attenuator is not built yet; its pending row says that it is differential, returned to a common-mode port or across the inputs, and that a bench of attenuator and comparator decides at every step.

@@ -128,7 +128,7 @@ The common-centroid pair takes the same place between its rows for A and B only 
 
 The mirror and resistor rows run with no mismatch. With the output held at the diode's voltage, the mirror's two sides differ only by their extracted wiring capacitance, which does not change a DC current, and the resistor units differ only by their wiring. So the two figures show that the drawing adds no error, not what silicon will give. The reference transmission gate is weak at mid-supply, where both devices are near threshold, and the attenuator will size its own gates.
 
-The areas and figures come from `signoff run signoff/primitives_sky130.toml` (SIGNOFF PASS) in `make test` at commit 513c2bb, and the capacitance figures of the common-centroid pair from `make checks` in the same run.
+The areas and figures come from `signoff run signoff/primitives_sky130.toml` (SIGNOFF PASS) in `.ci/run` at commit f001b3c, and the capacitance figures of the common-centroid pair from `make checks` in the same run.
 
 ## SG13G2
 
@@ -169,7 +169,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`. The input pair is
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The figures come from `.ci/run` on a clean clone at commit aba5a4c (`signoff run` of both SG13G2 configurations on the own extractor's netlists, the resistor array on Magic's, and `make checks`), except the mirror nets' capacitance on Magic's netlist, which `make checks` reads. On Magic's capacitance extraction at commit 2a4b799 the delay read 0.840 ns, the energy 127.8 fJ and the pair's sigma 5.38 mV. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
+The figures come from `.ci/run` on a clean clone at commit f001b3c (`signoff run` of both SG13G2 configurations on the own extractor's netlists, the resistor array on Magic's, and `make checks`), except the mirror nets' capacitance on Magic's netlist, which `make checks` reads. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
 
 ## Characterisation
 
@@ -177,15 +177,18 @@ The figures come from `.ci/run` on a clean clone at commit aba5a4c (`signoff run
 | --- | --- | --- | --- | --- |
 | offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 23.6 mV | 19.5 mV | tt, Vicm 0.5 VDD |
 | built-in offset with no mismatch (stretch) | ±0.3 mV | -0.003 mV | 0.07 to 0.44 mV (worst ff_hot, 0.8 VDD) | every corner, Vicm 0.5 and 0.8 VDD |
+| input-referred noise sigma, erf fit | 1.2 mV | 0.461 mV | 0.492 mV | tt, Vicm 0.5 VDD |
 | kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.8 mV | 72.7 mV | worst corner, ff_hot |
 | EDP (stretch) | none | 152.0 fJ ns | 72.8 fJ ns | tt |
 | FOM, EDP VDD / ICMR (stretch) | none | 276.3 fJ ns | 111.9 fJ ns | tt |
 
-The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`). The noise bench is not built yet.
+The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`).
 
 `make characterise` writes the delay against Vid at tt and ss_cold on each kit's extracted netlist to `doc/delay_table_<kit>.csv`. That target is not part of `make test`.
 
-The figures come from `.ci/run` on a clean clone at commit d984697. SG13G2 parasitics come from SURPA's own extractor.
+The noise fit's sigma has a standard error of 0.018 mV on SKY130 and 0.019 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 3.1% on SKY130 and 0.2% on SG13G2. The reset switches' sampled noise on node p reads 1.079 and 0.941 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
+
+The figures come from `.ci/run` on a clean clone at commit f001b3c, timed on two cores. SG13G2 parasitics come from SURPA's own extractor.
 
 ## Benches
 
@@ -237,9 +240,6 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 2 cores (`taskset -c 0,1`) | 2 min 17 s | 6459f0e |
 | 8 cores | 3 min 3 s | 7039c1b |
 | 2 cores (`taskset -c 0,1`) | 6 min 3 s | 7039c1b |
-| 2 cores (`taskset -c 0,1`) | 5 min 47 s | 513c2bb |
-| 8 cores | 4 min 18 s | 2a4b799 |
-| 2 cores (`taskset -c 0,1`) | 8 min 27 s | cc6b1df |
-| 2 cores (`taskset -c 0,1`) | 17 min 47 s | aba5a4c |
+| 2 cores (`taskset -c 0,1`) | 45 min 2 s | f001b3c |
 
-At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. At commit 513c2bb they took 2 min 54 s of the two-core run. Commits 2a4b799 and cc6b1df add both SG13G2 configurations, the SG13G2 checks and the SG13G2 time-step runs. Other jobs shared the machine during the runs at 2a4b799 and cc6b1df, so those two times are upper bounds. At commit aba5a4c SG13G2 sign-off runs on the own extractor's netlists, whose wire resistors make the SG13G2 benches several times slower than on Magic's capacitance-only netlists, and three other jobs shared the machine during that run.
+At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. Commits f42f9a8 and f001b3c add both SG13G2 configurations on the own extractor's netlists, the primitive libraries and the offset, noise, kickback and icmr benches. In its two-core run the SG13G2 comparator's spec group takes 25 min 45 s and its faults 7 min 54 s, against 3 min 1 s and 1 min 19 s on SKY130, because the own extractor's wire resistors make every SG13G2 bench several times slower than Magic's capacitance-only netlists. The offset bisection runs with KLU, which makes it 2 to 3 times faster on netlists with wire resistance and gives the same trip points. The noise benches take 54 s on SKY130 and 5 min 42 s on SG13G2 on eight cores (`signoff sim ... noise --corner tt` at commit f42f9a8).
