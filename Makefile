@@ -12,7 +12,7 @@ SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigit
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout test unit checks signoff characterise clean
+.PHONY: all layout test unit checks signoff characterise optimise clean
 
 all: layout
 
@@ -77,6 +77,13 @@ characterise: layout
 	for kit in $(KITS); do \
 		$(PYTHON) -m surpa.measure.delay_table $$kit --corners tt,ss_cold --out doc/delay_table_$$kit.csv || exit 1; \
 	done
+
+# the area search of one kit (make optimise KIT=sg13g2), then its best trials signed off on copies of
+# the project until one meets every binding row; not part of make test
+KIT ?= sky130
+optimise: layout
+	$(PYTHON) -m surpa.sizing.search run --kit $(KIT)
+	$(PYTHON) -m surpa.sizing.search confirm --kit $(KIT)
 
 clean:
 	rm -rf build spec
