@@ -217,7 +217,7 @@ The largest time step is the deck parameter `tstep`. For each bench it is the co
 | vicm | 20 ps | loser_peak 4.3% low at 0.8 VDD |
 | offset | 20 ps | 0.385 mV high, with wire resistance at 0.8 VDD |
 
-On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and an EDP and PDP 0.96% off for energy. The trip point on the capacitance-only netlist does not move up to 20 ps and moves by 0.009 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` at commit dc6b92e, on Magic's extraction of the comparator that `make checks` writes.
+On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and an EDP and PDP 0.96% off for energy. The trip point on the capacitance-only netlist does not move up to 20 ps and moves by 0.009 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` on the comparator of commit b5347ed, on Magic's extraction of the comparator that `make checks` writes.
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
 
