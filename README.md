@@ -35,10 +35,11 @@ Each of them creates the virtual environment `.venv` from `pyproject.toml` when 
 2. The layout build.
 3. `make checks`, the own checks on the layouts and the extracted netlists:
    - `python -m surpa.checks.rings` requires a guard ring of its own around every pair of the comparator and of the two pair primitives, on both kits.
+   - `python -m surpa.checks.ihp_rules` checks every SG13G2 layout for the latch-up rule LU.b (every N+ area in PWell within 20 um of a substrate tie) and for the wide-metal spacing rules of the SG13G2 layout rules.
    - `signoff extract` writes the netlists of `strongarm` (capacitance only), of `strongarm_rc` and `strongarm_mirror` (with wire resistance) and of the two pair primitives on SKY130, and of `strongarm` on SG13G2 (to `build/extracted/sg13g2/`).
    - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF on both kits, and that of the pair primitives' drains (and of the common-centroid pair's gates) as well.
    - `python -m surpa.measure.rc_offset` runs the RC offset check.
-   - `pytest -m extracted tests/test_timestep.py` runs every bench at its own time step and at 2 ps on the extracted netlists at tt, and holds the figures together.
+   - `pytest -m extracted` on four test files runs every bench at its own time step and at 2 ps on the extracted netlists at tt and holds the figures together (`tests/test_timestep.py`), compares the own SG13G2 extraction of the comparator and of its mirror image (`tests/test_extract.py`), holds the noise bench's sampled reset noise on node p to kT/C (`tests/test_noise.py`), and holds the mismatch fit's offset estimate to 40 Monte Carlo trip points of a small comparator on each kit (`tests/test_mismatch.py`).
 4. `make signoff`: `signoff run` on every configuration in `signoff/`, then `python -m surpa.checks.area`, which compares each comparator's gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
 The target fails when any step fails. `.ci/run` installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
