@@ -82,7 +82,7 @@ characterise: layout
 # the project until one meets every binding row; not part of make test
 KIT ?= sky130
 optimise: layout
-	$(PYTHON) -m surpa.sizing.search run --kit $(KIT)
+	$(PYTHON) -m surpa.sizing.search run --kit $(KIT) --trials 100 --seed 1
 	$(PYTHON) -m surpa.sizing.search confirm --kit $(KIT)
 
 clean:

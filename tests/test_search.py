@@ -253,6 +253,29 @@ def test_short_search_on_sky130(monkeypatch, tmp_path):
     ranked = search.write_ranking(study, tmp_path / "ranking.toml", "test", "sky130")
     data = search.read_ranking(tmp_path / "ranking.toml")
     assert data["trials"] == 3 and data["feasible"] == len(ranked) == len(data.get("trial", []))
+    assert data["closest"][0]["number"] == 0 and data["closest"][0]["misses"][0].startswith("energy_fj")
+
+
+def test_ranking_lists_feasible_trials_least_area_first(tmp_path):
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=1), study_name="ranked")
+    fixed = search.fixed_devices("sg13g2")
+    drawn = {}
+    for area, runs in ((250.0, FULL_RUNS), (180.0, FULL_RUNS), (120.0, dict(FULL_RUNS, energy=230.0)), (210.0, FULL_RUNS)):
+        trial = study.ask()
+        devices = search.draw(trial, "sg13g2", fixed)
+        result = search.Result(trial.number, devices, area_um2=area, offset_mv=20.0, noise_mv=0.8, runs=runs)
+        search._tell(study, trial, result)
+        drawn[trial.number] = devices
+    search.write_ranking(study, tmp_path / "ranking.toml", "python -m surpa.sizing.search run --kit sg13g2", "sg13g2")
+    text = (tmp_path / "ranking.toml").read_text()
+    print(text[:400])
+    data = search.read_ranking(tmp_path / "ranking.toml")
+    assert text.startswith("# python -m surpa.sizing.search run")
+    assert [trial["number"] for trial in data["trial"]] == [1, 3, 0]
+    assert [trial["area_um2"] for trial in data["trial"]] == [180.0, 210.0, 250.0]
+    for trial in data["trial"]:
+        assert search.devices_of(trial["strongarm"]) == drawn[trial["number"]]
+        assert trial["energy_fj"] == 150.0 and trial["wrong"] == 0 and isinstance(trial["wrong"], int)
 
 
 # design files
@@ -268,12 +291,15 @@ def test_design_table_round_trips(tmp_path, kit_name):
 
 
 def test_sizes_replace_only_the_strongarm_table():
-    text = (ROOT / "designs" / "strongarm_sg13g2.toml").read_text()
+    head = '# StrongARM comparator\nkit = "sg13g2"\n\n'
+    table = search.design_table(search.fixed_devices("sg13g2"))
+    tail = "\n# Hand baseline\n[strongarm_hand]\n" + table.split("\n", 1)[1]
     devices = bound_points("sg13g2", 1)
-    replaced = search.with_sizes(text + "\n[strongarm_hand]\n" + text.split("[strongarm]\n")[1], devices)
+    replaced = search.with_sizes(head + table + tail, devices)
     print(replaced)
-    assert replaced.startswith(text.split("[strongarm]")[0])
-    assert search.design_table(devices) in replaced and "[strongarm_hand]" in replaced
+    assert replaced == head + search.design_table(devices) + tail
+    with pytest.raises(search.SearchError, match="no \\[strongarm\\] table"):
+        search.with_sizes(head + tail, devices)
 
 
 def test_wiring_is_added_on_each_net_and_the_imbalance_on_p_alone():
@@ -332,3 +358,26 @@ def test_confirmation_on_sky130_needs_the_rc_offset_check():
     assert search.problems_of("sky130", rows, None) == ["the RC offset check did not run"]
     assert search.problems_of("sky130", rows, (False, ["rc offset: FAIL"])) == ["the RC offset check did not pass"]
     assert search.problems_of("sg13g2", rows, None) == []
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_study_can_start_from_the_design_file(kit_name):
+    fixed = search.fixed_devices(kit_name)
+    study = optuna.create_study()
+    study.enqueue_trial(search.parameters_of(kit_name, fixed))
+    assert search.draw(study.ask(), kit_name, fixed) == fixed
+
+    # sizes off the grid or past a bound are no start
+    off_grid = dict(fixed, latch_n=design.Device(fixed["latch_n"].w_um + 0.005, fixed["latch_n"].l_um, 2))
+    wide = dict(fixed, reset=design.Device(1.5, fixed["reset"].l_um, 1))
+    assert search.parameters_of(kit_name, off_grid) is None and search.parameters_of(kit_name, wide) is None
+
+
+def test_benchmark_ratio_and_least_violation():
+    outcome = {("tpe", 1): (200.0, 5, 0, 0.0), ("random", 1): (250.0, 2, 0, 0.0),
+               ("tpe", 2): (None, 0, 0, 0.4), ("random", 2): (240.0, 1, 1, 0.0)}
+    text = search.benchmark_text("sg13g2", 20, [1, 2], outcome, "python -m surpa.sizing.search benchmark", 3.0)
+    print(text)
+    assert "| 1 | 200.0 | 5 | 250.0 | 2 | 0.800 | 0.000 | 0.000 |" in text
+    assert "| 2 | none | 0 | 240.0 | 1 | undefined | 0.400 | 0.000 |" in text
+    assert "geometric mean of the ratios over 1 seed is 0.800" in text and "1 trial failed" in text

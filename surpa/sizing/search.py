@@ -11,7 +11,6 @@ import sys
 import time
 import tomllib
 import warnings
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -82,22 +81,23 @@ CONSTRAINTS = ("build", "offset_mv", "noise_mv", "delay_ns", "delay_low_ns", "en
 # extraction of the design file's sizes (220 um2 on SKY130, 242 um2 on SG13G2). Each net's value is
 # its capacitance in the extracted netlist less that in the schematic, measured by a 100 MHz AC
 # run in reset at tt, less its coupling to the mirror net, which is placed between the two nets so
-# that it counts twice when they swing apart. On SKY130 the difference also holds the drain
-# junctions, because the schematic gives its devices no diffusion area; on SG13G2 the models
-# compute that area themselves and the difference is wiring alone. Mirror nets take equal values
-# (the SG13G2 extraction has 14 aF more on xp than on xq), so that the imbalance on p is the only one.
-# The values are held for every trial; a smaller layout has shorter wires, so they overestimate there.
+# that it counts twice when they swing apart. On SKY130 the difference also holds the junctions,
+# because the schematic gives its devices no diffusion area; on SG13G2 the models compute that
+# area themselves and the difference is wiring alone. The tail and the clock are wired as well,
+# because the clock's wiring alone is about a tenth of the energy. Mirror nets take equal values
+# (the SG13G2 extraction has 14 aF more on xp than on xq), so that the imbalance on p is the only
+# one. The values are held for every trial, so they overestimate a smaller layout's wiring.
 WIRING_FF = {
     "sky130": {
-        "ground": {"p": 5.04, "q": 5.04, "xp": 5.67, "xq": 5.67, "outp": 1.46, "outn": 1.46},
+        "ground": {"p": 5.04, "q": 5.04, "xp": 5.67, "xq": 5.67, "outp": 1.46, "outn": 1.46, "tail": 11.45, "clk": 6.49},
         "coupling": {("p", "q"): 1.18, ("xp", "xq"): 2.57, ("outp", "outn"): 0.0},
     },
     "sg13g2": {
-        "ground": {"p": 3.31, "q": 3.31, "xp": 4.94, "xq": 4.94, "outp": 1.05, "outn": 1.05},
+        "ground": {"p": 3.31, "q": 3.31, "xp": 4.94, "xq": 4.94, "outp": 1.05, "outn": 1.05, "tail": 4.57, "clk": 5.87},
         "coupling": {("p", "q"): 1.32, ("xp", "xq"): 2.92, ("outp", "outn"): 0.0},
     },
 }
-WIRED_NETS = ("p", "q", "xp", "xq", "outp", "outn")
+WIRED_NETS = ("p", "q", "xp", "xq", "outp", "outn", "tail", "clk")
 IMBALANCE_FF = 0.03
 LOW_SUPPLY = 0.9
 VICM_FRACTIONS = (0.5, 0.8)
@@ -136,6 +136,23 @@ def draw(trial, kit_name, fixed):
     return devices
 
 
+def parameters_of(kit_name, devices):
+    """The study's parameters that give DEVICES, or None where they lie off the kit's space."""
+    kit_space = space(kit_name)
+    grid = kit_space.grid_nm
+    parameters = {}
+    for device, bounds in kit_space.devices.items():
+        entry = devices[device]
+        for name, value, (least, most), step in ((f"{device}_w_{grid}nm", round(entry.w_um * 1000), bounds.w_nm, grid),
+                                                 (f"{device}_l_{grid}nm", round(entry.l_um * 1000), bounds.l_nm, grid),
+                                                 (f"{device}_fingers", entry.fingers, bounds.fingers[:2], bounds.fingers[2])):
+            if not least <= value <= most or (value - least) % step:
+                return None
+            if least != most:
+                parameters[name] = value // grid if name.endswith("nm") else value
+    return parameters
+
+
 def _suggest(trial, name, bounds, step, log=False):
     least, most = bounds
     if least == most:
@@ -166,32 +183,38 @@ def measure_wiring(kit_name, extracted, folder, design_dir=ROOT / "designs"):
     """Per net of WIRED_NETS: (capacitance added by extraction in fF, coupling to its mirror net in fF)."""
     kit = kits.load(kit_name)
     devices = fixed_devices(kit_name, design_dir)
-    schematic = _node_capacitance_ff(kit_name, kit.VDD, strongarm.netlist(kit, devices), Path(folder) / "schematic")
-    layout = _node_capacitance_ff(kit_name, kit.VDD, Path(extracted).read_text(), Path(folder) / "extracted")
+    texts = {"schematic": strongarm.netlist(kit, devices), "extracted": Path(extracted).read_text()}
+    inner = [net for net in WIRED_NETS if net != "clk"]
+    totals = {}
+    for name, text in texts.items():
+        totals[name] = _node_capacitance_ff(kit_name, kit.VDD, text, Path(folder) / name, inner)
+        totals[name] |= _node_capacitance_ff(kit_name, kit.VDD, text, Path(folder) / f"{name}_clk", ["clk"], False)
     coupling = _coupling_af(extracted)
+    mirrors = {net: pair for pair in WIRING_FF[kit_name]["coupling"] for net in pair}
     added = {}
-    for first, second in WIRING_FF[kit_name]["coupling"]:
-        between = float(coupling.get(frozenset((first, second)), 0)) / 1000
-        for net in (first, second):
-            added[net] = (layout[net] - schematic[net], between)
+    for net in WIRED_NETS:
+        between = float(coupling.get(frozenset(mirrors[net]), 0)) / 1000 if net in mirrors else 0.0
+        added[net] = (totals["extracted"][net] - totals["schematic"][net], between)
     return added
 
 
-def _node_capacitance_ff(kit_name, vdd, netlist_text, folder, frequency=1e8):
-    # flatten the subcircuit so that a current source can drive each inner net
+def _node_capacitance_ff(kit_name, vdd, netlist_text, folder, nets, clock_source=True, frequency=1e8):
+    # flatten the subcircuit so that a current source can drive each inner net; the clock is
+    # held low by its source, or through 1 Gohm where it is measured itself
     body = [line for line in netlist_text.splitlines() if not line.lower().startswith((".subckt", ".ends"))]
+    clock = "Vclk clk 0 0" if clock_source else "Rclk clk 0 1g"
     lines = ["* node capacitance of the comparator in reset", ngspice.model_header(kit_name).rstrip(), *body,
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vclk clk 0 0", f"Vinp inp 0 {vdd / 2}", f"Vinn inn 0 {vdd / 2}"]
-    lines += [f"Iwire_{net} 0 {net} dc 0 ac 0" for net in WIRED_NETS]
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", clock, f"Vinp inp 0 {vdd / 2}", f"Vinn inn 0 {vdd / 2}"]
+    lines += [f"Iwire_{net} 0 {net} dc 0 ac 0" for net in nets]
     lines += [".control", "set num_threads=1"]
-    for net in WIRED_NETS:
-        lines += [f"alter iwire_{other} acmag={int(other == net)}" for other in WIRED_NETS]
+    for net in nets:
+        lines += [f"alter iwire_{other} acmag={int(other == net)}" for other in nets]
         lines += [f"ac lin 1 {frequency} {frequency}",
                   f"let cap = imag(1 / v({net})) / (2 * pi * {frequency}) * 1e15",
                   f"echo cap_{net} = $&cap"]
     lines += ["quit", ".endc", ".end"]
     output = ngspice.run("\n".join(lines) + "\n", folder)
-    return {net: ngspice.figure(output, f"cap_{net}") for net in WIRED_NETS}
+    return {net: ngspice.figure(output, f"cap_{net}") for net in nets}
 
 
 def _coupling_af(netlist):
@@ -245,8 +268,7 @@ class Result:
         if self.error:
             return False
         summary = self.summary()
-        constraints, misses = self.judged()
-        return not misses and all(name in summary for name in TARGETS)
+        return not self.judged()[1] and all(name in summary for name in TARGETS)
 
 
 def worst_delay(values):
@@ -343,7 +365,7 @@ def estimate(kit_name, devices):
     return float(offset), float(figures.noise_sigma_mv)
 
 
-def evaluate(kit_name, entries, workers, log=print):
+def evaluate(kit_name, entries, workers):
     """Results of trials given as (number, devices, folder), with the ngspice runs of all of them
     shared among WORKERS processes."""
     kit = kits.load(kit_name)
@@ -437,8 +459,9 @@ def default_storage(kit_name, folder=None):
 
 
 def search(kit_name, trials, seed=1, workers=2, storage=None, study_name=None, sampler="tpe", folder=None,
-           restart=False, log=print):
-    """Run the study until it holds TRIALS trials; returns the study."""
+           restart=False, from_design=True, log=print):
+    """Run the study until it holds TRIALS trials; returns the study. A new study's first trial is
+    the design file's own sizes where FROM_DESIGN is set."""
     space(kit_name)
     folder = Path(folder or OUT / kit_name)
     storage = storage or default_storage(kit_name, folder)
@@ -452,14 +475,25 @@ def search(kit_name, trials, seed=1, workers=2, storage=None, study_name=None, s
     log(f"{kit_name}: study {study_name} in {storage}, {len(study.trials)} of {trials} trials there, "
         f"{sampler} sampler, seed {seed}, {workers} workers")
 
+    # Start from the design file's sizes, because without a feasible point among its first trials
+    # TPE settles on the finger counts that it happened to draw there.
+    if from_design and not study.trials:
+        start = parameters_of(kit_name, fixed)
+        if start is None:
+            log(f"{kit_name}: the design file's sizes lie off the search space; the study starts without them")
+        else:
+            study.enqueue_trial(start)
+
     # ask one batch per pass, drawn in order, so that a seed and a worker count give the same trials
-    while (held := len(study.get_trials(deepcopy=False))) < trials:
+    # an enqueued trial waits until it is asked for, so it is not counted as held
+    drawn = tuple(state for state in optuna.trial.TrialState if state != optuna.trial.TrialState.WAITING)
+    while (held := len(study.get_trials(deepcopy=False, states=drawn))) < trials:
         batch = []
         for _ in range(min(workers, trials - held)):
             trial = study.ask()
             batch.append((trial, draw(trial, kit_name, fixed)))
         entries = [(trial.number, devices, folder / f"trial_{trial.number}") for trial, devices in batch]
-        for (trial, _), result in zip(batch, evaluate(kit_name, entries, workers, log)):
+        for (trial, _), result in zip(batch, evaluate(kit_name, entries, workers)):
             _tell(study, trial, result)
             log(describe(result))
     return study
@@ -498,10 +532,18 @@ def failed(study):
     return study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,))
 
 
+def closest(study, count=5):
+    """The infeasible finished trials that miss their targets least, by the sum of their constraints."""
+    done = [trial for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+            if not trial.user_attrs.get("feasible") and trial.constraints]
+    return sorted(done, key=lambda trial: (sum(value for value in trial.constraints.values() if value > 0),
+                                           trial.number))[:count]
+
+
 # design files and the ranking
 
 def _number(value):
-    return repr(round(float(value), 4))
+    return str(value) if isinstance(value, int) else repr(round(float(value), 4))
 
 
 def device_lines(devices):
@@ -533,6 +575,10 @@ def write_ranking(study, path, command, kit_name):
         lines += ["[[trial]]", f"rank = {rank}", f"number = {trial.number}"]
         lines += [f"{name} = {_number(value)}" for name, value in trial.user_attrs["figures"].items()]
         lines += ["", "[trial.strongarm]", *device_lines(devices_of(trial.user_attrs["sizes"])), ""]
+    for trial in closest(study):
+        lines += ["[[closest]]", f"number = {trial.number}", f"misses = {json.dumps(trial.user_attrs['misses'])}"]
+        lines += [f"{name} = {_number(value)}" for name, value in trial.user_attrs["figures"].items()]
+        lines += ["", "[closest.strongarm]", *device_lines(devices_of(trial.user_attrs["sizes"])), ""]
     for trial in failed(study):
         lines += ["[[failed]]", f"number = {trial.number}", f"error = {json.dumps(trial.user_attrs.get('error', ''))}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -560,7 +606,7 @@ def commit():
 
 def with_sizes(design_text, devices):
     """A design file's text with its [strongarm] table replaced by DEVICES."""
-    match = re.search(r"^\[strongarm\]\n(?:(?!\[).*\n?)*", design_text, re.MULTILINE)
+    match = re.search(r"^\[strongarm\]\n(?:[^\[#\s].*\n?)*", design_text, re.MULTILINE)
     if match is None:
         raise SearchError("the design file has no [strongarm] table")
     return design_text[:match.start()] + design_table(devices) + design_text[match.end():]
@@ -604,7 +650,7 @@ def confirm_trial(kit_name, trial, folder, jobs=2, cores="2-7", log=print):
     devices = devices_of(trial["strongarm"])
     pin = ["taskset", "-c", cores]
     record = {"trial": trial["number"], "devices": devices, "folder": folder, "commands": [], "rows": {}, "rc": None,
-              "passed": False, "problems": []}
+              "passed": False, "problems": [], "estimates": trial}
 
     # copy the project without its builds, and set the trial's sizes
     subprocess.run(["rsync", "-a", "--delete", "--exclude", "/build/", "--exclude", "/.venv", f"{ROOT}/", f"{folder}/"],
@@ -618,8 +664,9 @@ def confirm_trial(kit_name, trial, folder, jobs=2, cores="2-7", log=print):
     steps = [("make_layout", pin + ["make", "layout"]),
              ("signoff", pin + ["signoff", "run", f"signoff/strongarm_{kit_name}.toml", "--only", "spec", "-j", str(jobs)])]
     if kit_name == "sky130":
+        # extract into a folder of its own, because signoff empties its --out folder first
         steps += [("extract_rc", pin + ["signoff", "extract", "signoff/strongarm_sky130.toml", "strongarm_rc",
-                                        "strongarm_mirror"]),
+                                        "strongarm_mirror", "-j", str(jobs), "--out", "build/signoff/extract_rc"]),
                   ("rc_offset", pin + [".venv/bin/python", "-m", "surpa.measure.rc_offset",
                                        "build/extracted/strongarm_rc.spice", "build/extracted/strongarm_mirror.spice",
                                        "--work", "build/rc_offset"])]
@@ -633,7 +680,10 @@ def confirm_trial(kit_name, trial, folder, jobs=2, cores="2-7", log=print):
             report = folder / "build" / "signoff" / f"strongarm_{kit_name}" / "report.json"
             try:
                 record["rows"] = binding_rows(report, folder / "signoff" / f"strongarm_{kit_name}.limits.toml")
-            except SearchError as error:
+                figures = json.loads(report.read_text()).get("figures", {})
+                record["stretch"] = {name.removeprefix("spec."): value for name, value in figures.items()
+                                     if name.startswith("spec.") and name.removeprefix("spec.") not in BINDING_ROWS}
+            except (SearchError, OSError, ValueError) as error:
                 record["problems"].append(str(error))
             record["verdict"] = output.strip().splitlines()[-1] if output.strip() else "no output"
         if name == "extract_rc" and code:
@@ -656,10 +706,22 @@ def problems_of(kit_name, rows, rc):
     return problems
 
 
-def confirmation_text(kit_name, records, command, search_command):
+# the search's figure beside each binding row, where it has one
+ESTIMATES = {"delay": "delay_ns", "offset": "offset_mv", "noise": "noise_mv", "energy": "energy_fj", "decision": "wrong",
+             "area": "area_um2"}
+
+
+def confirmation_text(kit_name, records, command, search_command, ranking_data):
     chosen = next((record for record in records if record["passed"]), None)
     lines = [f"# Confirmation of the area search on {kit_name.upper() if kit_name == 'sky130' else 'SG13G2'}", ""]
-    if chosen:
+    if not records:
+        lines += [f"The search found no feasible trial in {ranking_data.get('trials')} trials, so nothing was "
+                  "confirmed and the sizes in the design file stay as they are. These trials missed their targets least:", "",
+                  "| Trial | Area (um2) | Misses |", "| --- | --- | --- |"]
+        lines += [f"| {trial['number']} | {trial['area_um2']:.1f} | {'; '.join(trial['misses'])} |"
+                  for trial in ranking_data.get("closest", [])]
+        lines.append("")
+    elif chosen:
         lines += [f"Trial {chosen['trial']} of the ranking is confirmed. Its layout was built, extracted and run on "
                   "every binding row of the specification with `signoff` in a copy of the project"
                   + (", and the own RC offset check was run on its layout and mirror image." if kit_name == "sky130" else "."),
@@ -672,10 +734,17 @@ def confirmation_text(kit_name, records, command, search_command):
         for name in design.STRONGARM_DEVICES:
             device = record["devices"][name]
             lines.append(f"| {name} | {device.w_um:g} | {device.l_um:g} | {device.fingers} | {device.dummies} |")
-        lines += ["", "| Row | Figure | Limit | Status |", "| --- | --- | --- | --- |"]
+        lines += ["", "The search's figures are its estimates at its own corners; the figures after extraction are the "
+                  "worst over the specification's corners and samples.", "",
+                  "| Row | Search | After extraction | Limit | Status |", "| --- | --- | --- | --- | --- |"]
         for row, (value, limit, status, text) in record["rows"].items():
             shown = "none" if value is None else f"{value:.4g}"
-            lines.append(f"| {row} | {shown} | {limit} | {status} |")
+            estimate = record["estimates"].get(ESTIMATES[row])
+            lines.append(f"| {row} | {'' if estimate is None else f'{estimate:.4g}'} | {shown} | {limit} | {status} |")
+        if record.get("stretch"):
+            lines += ["", "The stretch rows, which gate nothing, read as follows (worst over their corners).", "",
+                      "| Stretch row | Figure |", "| --- | --- |"]
+            lines += [f"| {name} | {value:.4g} |" for name, value in record["stretch"].items()]
         if record["rc"] is not None:
             lines += ["", "The RC offset check printed:", "", "```", *record["rc"][1], "```"]
         if record["problems"]:
@@ -695,7 +764,7 @@ def confirm(kit_name, tries=3, jobs=2, cores="2-7", folder=None, log=print):
         raise SearchError(f"{folder / 'ranking.toml'} holds kit {data.get('kit')!r}, not {kit_name}")
     trials = data.get("trial", [])
     if not trials:
-        raise SearchError(f"{folder / 'ranking.toml'} holds no feasible trial")
+        log(f"{kit_name}: {folder / 'ranking.toml'} holds no feasible trial, so there is nothing to confirm")
     records = []
     for trial in trials[:tries]:
         log(f"{kit_name}: confirming trial {trial['number']} ({trial['area_um2']} um2)")
@@ -707,13 +776,13 @@ def confirm(kit_name, tries=3, jobs=2, cores="2-7", folder=None, log=print):
             log(f"  confirmed; the design file's table would be:\n{design_table(record['devices'])}")
             break
     search_command = Path(folder / "ranking.toml").read_text().splitlines()[0].lstrip("# ")
-    return records, search_command
+    return records, search_command, data
 
 
 # benchmark of TPE against random sampling
 
 def benchmark(kit_name, trials, seeds, workers=2, log=print):
-    """{(sampler, seed): (best feasible area or None, feasible count, failed count)}."""
+    """{(sampler, seed): (best feasible area or None, feasible count, failed count, least violation)}."""
     folder = OUT / kit_name / "benchmark"
     storage = default_storage(kit_name, folder)
     outcome = {}
@@ -721,22 +790,28 @@ def benchmark(kit_name, trials, seeds, workers=2, log=print):
         for sampler in ("tpe", "random"):
             name = f"benchmark_{kit_name}_{sampler}_seed{seed}_trials{trials}"
             study = search(kit_name, trials, seed, workers, storage, name, sampler, folder / f"{sampler}_seed{seed}",
-                           restart=True, log=log)
+                           restart=True, from_design=False, log=log)
             ranked = ranking(study)
             best = ranked[0].user_attrs["figures"]["area_um2"] if ranked else None
-            outcome[(sampler, seed)] = (best, len(ranked), len(failed(study)))
+            nearest = closest(study, 1)
+            least = sum(value for value in nearest[0].constraints.values() if value > 0) if nearest else 0.0
+            outcome[(sampler, seed)] = (best, len(ranked), len(failed(study)), 0.0 if ranked else least)
             log(f"{sampler}, seed {seed}: best {best} um2, {len(ranked)} feasible of {trials}")
     return outcome
 
 
 def benchmark_text(kit_name, trials, seeds, outcome, command, minutes):
-    lines = [f"# Area search benchmark on {'SKY130' if kit_name == 'sky130' else 'SG13G2'}", "",
-             f"The search's TPE sampler is compared with Optuna's random sampler at {trials} trials for each seed. "
-             "Both run the same trial (layout area, offset and noise estimates, ngspice at ss_cold and tt on the "
-             "schematic with the estimated wiring) and are held to the same targets. The ratio is TPE's best "
-             "feasible area over the random sampler's, so a ratio under 1 favours TPE.", "",
-             "| Seed | TPE best (um2) | TPE feasible | Random best (um2) | Random feasible | Ratio |",
-             "| --- | --- | --- | --- | --- | --- |"]
+    kit_title = "SKY130" if kit_name == "sky130" else "SG13G2"
+    lines = [f"# Area search benchmark on {kit_title}", "",
+             f"The search's TPE sampler is compared here with Optuna's random sampler, each with {trials} trials "
+             "for each seed. Both samplers run the same trial (layout area, offset and noise estimates, and ngspice "
+             "on the schematic with the estimated wiring) and are held to the same targets, and neither study starts "
+             "from the design file's sizes. The ratio is TPE's least feasible area over the random sampler's, so a "
+             "ratio under 1 favours TPE. Where a sampler found no feasible trial, its least violation is the sum of "
+             "the positive constraints of its nearest trial, on the scale that TPE ranks infeasible trials by.", "",
+             "| Seed | TPE least area (um2) | TPE feasible | Random least area (um2) | Random feasible | Ratio "
+             "| TPE least violation | Random least violation |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     ratios = []
     for seed in seeds:
         tpe, random = outcome[("tpe", seed)], outcome[("random", seed)]
@@ -745,16 +820,22 @@ def benchmark_text(kit_name, trials, seeds, outcome, command, minutes):
             ratios.append(ratio)
         shown = [f"{value:.1f}" if value else "none" for value in (tpe[0], random[0])]
         lines.append(f"| {seed} | {shown[0]} | {tpe[1]} | {shown[1]} | {random[1]} | "
-                     f"{f'{ratio:.3f}' if ratio else 'undefined'} |")
+                     f"{f'{ratio:.3f}' if ratio else 'undefined'} | {tpe[3]:.3f} | {random[3]:.3f} |")
     if ratios:
         mean = math.exp(sum(math.log(ratio) for ratio in ratios) / len(ratios))
-        lines += ["", f"The geometric mean of the ratios over {len(ratios)} seeds is {mean:.3f}."]
+        lines += ["", f"The geometric mean of the ratios over {_count(len(ratios), 'seed')} is {mean:.3f}."]
+    else:
+        lines += ["", "No seed gave both samplers a feasible trial, so no ratio of areas is defined."]
     failures = sum(value[2] for value in outcome.values())
     if failures:
-        lines += ["", f"{failures} trials failed and count as neither feasible nor infeasible."]
-    lines += ["", f"The benchmark took {minutes:.0f} minutes. It was run with the following command at commit {commit()}:",
-              "", "```", command, "```", ""]
+        lines += ["", f"{_count(failures, 'trial')} failed and counted as neither feasible nor infeasible."]
+    lines += ["", f"The benchmark took {minutes:.0f} minutes on 2 workers. It was run at commit {commit()} with "
+              "the following command:", "", "```", command, "```", ""]
     return "\n".join(lines)
+
+
+def _count(number, noun):
+    return f"{number} {noun}" + "s" * (number != 1)
 
 
 # command line
@@ -764,10 +845,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run_parser = commands.add_parser("run", help="run the study and write the ranking")
     run_parser.add_argument("--kit", required=True)
-    run_parser.add_argument("--trials", type=int, default=60)
-    run_parser.add_argument("--seed", type=int, default=1)
-    run_parser.add_argument("--workers", type=int, default=2)
-    run_parser.add_argument("--storage", help="an Optuna RDB URL; default sqlite in build/optimise/KIT/study.db")
+    run_parser.add_argument("--trials", type=int, default=80,
+                            help="trials the study holds when the run stops; 80 take about 20 minutes on SKY130")
+    run_parser.add_argument("--seed", type=int, default=1, help="give each machine that shares a study its own seed")
+    run_parser.add_argument("--workers", type=int, default=2, help="ngspice processes at a time")
+    run_parser.add_argument("--storage", help="an Optuna RDB URL, such as postgresql://user@host/db; "
+                                              "default sqlite in build/optimise/KIT/study.db")
     run_parser.add_argument("--study-name")
     run_parser.add_argument("--restart", action="store_true", help="delete the study's trials first")
     confirm_parser = commands.add_parser("confirm", help="sign off the best trials on copies of the project")
@@ -800,11 +883,14 @@ def main(argv=None):
             if ranked:
                 best = ranked[0]
                 print(f"least area: trial {best.number}, {best.user_attrs['figures']['area_um2']:.1f} um2")
+            for trial in closest(study, 3) if not ranked else []:
+                print(f"closest: trial {trial.number}, {trial.user_attrs['figures']['area_um2']:.1f} um2, "
+                      f"{'; '.join(trial.user_attrs['misses'])}")
             return 1 if failed(study) else 0
         if arguments.command == "confirm":
-            records, search_command = confirm(arguments.kit, arguments.tries, arguments.jobs, arguments.cores)
+            records, search_command, data = confirm(arguments.kit, arguments.tries, arguments.jobs, arguments.cores)
             path = Path("designs") / f"strongarm_{arguments.kit}.confirm.md"
-            path.write_text(confirmation_text(arguments.kit, records, command, search_command))
+            path.write_text(confirmation_text(arguments.kit, records, command, search_command, data))
             print(f"wrote {path}")
             chosen = next((record for record in records if record["passed"]), None)
             if chosen is None:

@@ -94,6 +94,35 @@ The sizes are in `designs/strongarm_sky130.toml`. They were chosen by hand on th
 
 The figures come from `make test` at commit 7039c1b (`signoff run signoff/strongarm_sky130.toml` and `make checks`). The layout is the same to the nm as at commit 9eff0bb, and the delay and energy benches now run at the time steps in the next section. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
+## Sizing
+
+Each design file holds two sizings of the comparator. `[strongarm]` is the signed-off cell, and `[strongarm_hand]` is the hand baseline, built as the cell `strongarm_hand` in both comparator configurations so that its area prints in the stretch row hand_area.
+
+| Step | Command | Writes |
+| --- | --- | --- |
+| device constants of the delay model | `python -m surpa.sizing.model --kit KIT --fit` | `designs/model_<kit>.toml` |
+| mismatch fit | `python -m surpa.sizing.mismatch --kit KIT --fit` | `designs/mismatch_<kit>.toml` |
+| hand baseline | `python -m surpa.sizing.hand --kit KIT` | `[strongarm_hand]` in `designs/strongarm_<kit>.toml` |
+| area search and its confirmation | `make optimise KIT=sky130` | `build/optimise/<kit>/ranking.toml`, `designs/strongarm_<kit>.confirm.md` |
+
+The delay model is the constant-gm, velocity-saturation device of the reference thesis (section 4.5.1, equations 4.23 and 4.24), with the pre-amplification time and gain of section 4.2.2 and the regeneration time from the latch's gm. Its constants are fitted at every corner from single-device ngspice runs at six lengths. On the schematic at Vid = 1 mV its delay is 0.92 times the transient's at tt on SKY130 and 0.90 times on SG13G2, and `tests/test_model.py` holds it within 25%. The mismatch fit samples single-finger devices over a W by L grid that spans the search's bounds, and the comparator's offset estimate refers the latch and reset devices to the input through the pre-amplification gain, which errs on the high side.
+
+The hand baseline starts from the least sizes, with the input pair at twice the least length, and widens the device that the worst missed search target calls for until the model meets every target. The search draws widths, lengths and finger counts with Optuna's TPE sampler (seed 1, 100 trials), starting from the design file's own sizes. Each trial builds the layout for its bounding-box area, estimates offset and noise, and then runs ngspice on the schematic with the wiring capacitance of the extracted layout. It runs delay and decisions at ss_cold at nominal supply and at 0.9 VDD (decisions with 30 aF more on p), and energy at tt. The targets are tighter than the specification: offset 32 mV, noise 1.05 mV, delay 1.2 ns (1.5 ns at 0.9 VDD), energy 220 fJ and no wrong decision. The best trials are then laid out, extracted and signed off in a copy of the project, with the 40-sample offset row, and on SKY130 the own RC offset check, until one meets every binding row.
+
+The study lives in `build/optimise/<kit>/study.db`. To share one study among several machines, give each machine the same PostgreSQL database and study name and its own seed, with one worker each:
+
+```
+python -m surpa.sizing.search run --kit sg13g2 --trials 200 --seed 2 --workers 1 \
+    --storage postgresql://surpa@dbhost/surpa --study-name strongarm_sg13g2
+```
+
+| Kit | Feasible trials of 100 | Signed-off sizing | Hand baseline |
+| --- | --- | --- | --- |
+| SG13G2 | 66 | trial 72, 235.2 um2 | 254.9 um2 |
+| SKY130 | 0 | the earlier hand-chosen sizes, 220.2 um2 | 403.6 um2 |
+
+On SG13G2 the least-area trial (95, 232.7 um2) met every binding row after extraction but read 1.516 ns at 0.9 VDD and ss_cold, over the 1.5 ns search target, so trial 72 was taken, whose estimate had 4.5% margin there. On SKY130 no trial met the energy target together with the delay at 0.9 VDD. The 66 trials that decided within 1.5 ns at 1.62 V and ss_cold all took 309 fJ or more at tt, because the input pair runs near threshold there and only a wide pair is fast enough. The SKY130 search therefore stays open in `signoff/pending`, and the SKY130 comparator keeps its hand-chosen sizes. The figures come from `python -m surpa.sizing.search run --kit KIT --trials 100 --seed 1 --workers 2` on the working tree after commit bd177e2, the SG13G2 run with the start from the design file's sizes and the SKY130 run from before that start was added, and from `signoff run` of trials 95 and 72 on copies of the project.
+
 ## Primitives
 
 Every primitive is a function of the kit and its parameters that returns the layout cell, the SPICE subcircuit and the ports. Each has a reference instance, drawn from `designs/primitives_sky130.toml` and signed off on its own in `signoff/primitives_sky130.toml`. An nMOS reference sits in a p+ guard ring, which is its body port. The subcircuits come from templates in `surpa/templates/`, one instance a finger, and share only the parameters with the layout.
