@@ -324,6 +324,8 @@ def test_coupling_folds_the_pieces_of_a_net(tmp_path):
 
 # confirmation
 
+LOW_MET = {"delay_low_supply": 1.45, "decision_low_supply": 0}
+
 def report(statuses):
     items = [{"name": name, "status": status, "text": f"{name} text"} for name, status in statuses.items()]
     figures = {f"spec.{name}": 1.0 for name in statuses}
@@ -339,14 +341,14 @@ def test_confirmation_needs_every_binding_row(tmp_path, kit_name):
     path.write_text(report({name: "pass" for name in search.BINDING_ROWS}))
     rows = search.binding_rows(path, limits)
     print(rows)
-    assert search.problems_of(kit_name, rows, rc) == []
+    assert search.problems_of(kit_name, rows, rc, LOW_MET) == []
     assert rows["delay"][1] == "at most 1.5 ns"
 
     path.write_text(report({name: "fail" if name == "noise" else "pass" for name in search.BINDING_ROWS}))
-    assert search.problems_of(kit_name, search.binding_rows(path, limits), rc) == ["noise: fail, noise text"]
+    assert search.problems_of(kit_name, search.binding_rows(path, limits), rc, LOW_MET) == ["noise: fail, noise text"]
 
     path.write_text(report({name: "pass" for name in search.BINDING_ROWS if name != "area"}))
-    assert "area: missing" in search.problems_of(kit_name, search.binding_rows(path, limits), rc)[0]
+    assert "area: missing" in search.problems_of(kit_name, search.binding_rows(path, limits), rc, LOW_MET)[0]
 
     path.write_text("{ garbled")
     with pytest.raises(search.SearchError):
@@ -355,9 +357,23 @@ def test_confirmation_needs_every_binding_row(tmp_path, kit_name):
 
 def test_confirmation_on_sky130_needs_the_rc_offset_check():
     rows = {name: (1.0, "", "pass", "") for name in search.BINDING_ROWS}
-    assert search.problems_of("sky130", rows, None) == ["the RC offset check did not run"]
-    assert search.problems_of("sky130", rows, (False, ["rc offset: FAIL"])) == ["the RC offset check did not pass"]
-    assert search.problems_of("sg13g2", rows, None) == []
+    assert search.problems_of("sky130", rows, None, LOW_MET) == ["the RC offset check did not run"]
+    assert search.problems_of("sky130", rows, (False, ["rc offset: FAIL"]), LOW_MET) == ["the RC offset check did not pass"]
+    assert search.problems_of("sg13g2", rows, None, LOW_MET) == []
+
+
+@pytest.mark.parametrize("stretch, problem", [
+    ({"delay_low_supply": 1.5, "decision_low_supply": 0}, None),
+    ({"delay_low_supply": 1.5015, "decision_low_supply": 0}, "delay_low_supply: 1.502 over"),
+    ({"delay_low_supply": 1.2, "decision_low_supply": 1}, "decision_low_supply: 1 over"),
+    ({"delay_low_supply": 1.2}, "decision_low_supply: no figure"),
+    (None, "delay_low_supply: no figure"),
+])
+def test_confirmation_holds_the_low_supply_targets(stretch, problem):
+    rows = {name: (1.0, "", "pass", "") for name in search.BINDING_ROWS}
+    problems = search.problems_of("sg13g2", rows, None, stretch)
+    print(problems)
+    assert (problems == []) if problem is None else any(line.startswith(problem) for line in problems)
 
 
 @pytest.mark.parametrize("kit_name", KITS)

@@ -691,15 +691,26 @@ def confirm_trial(kit_name, trial, folder, jobs=2, cores="2-7", log=print):
         if name == "rc_offset":
             lines = [line for line in output.splitlines() if line.strip()]
             record["rc"] = (code == 0 and "rc offset: pass" in lines, lines)
-    record["problems"] += problems_of(kit_name, record["rows"], record["rc"])
+    record["problems"] += problems_of(kit_name, record["rows"], record["rc"], record.get("stretch"))
     record["passed"] = not record["problems"]
     return record
 
 
-def problems_of(kit_name, rows, rc):
-    """What keeps a trial from being confirmed: a binding row that is missing or did not pass, and
-    on SKY130 an RC offset check that did not pass."""
+# stretch rows that the search holds as targets, at 0.9 VDD and ss_cold, and their bounds
+LOW_SUPPLY_ROWS = {"delay_low_supply": TARGETS["delay_low_ns"], "decision_low_supply": TARGETS["wrong"]}
+
+
+def problems_of(kit_name, rows, rc, stretch=None):
+    """What keeps a trial from being confirmed: a binding row that is missing or did not pass, a
+    low-supply stretch row over the search's target or missing, and on SKY130 an RC offset check
+    that did not pass."""
     problems = [f"{row}: no row in the report" for row in BINDING_ROWS if row not in rows]
+    for row, bound in LOW_SUPPLY_ROWS.items():
+        value = (stretch or {}).get(row)
+        if value is None:
+            problems.append(f"{row}: no figure in the report")
+        elif value > bound:
+            problems.append(f"{row}: {value:.4g} over the search's target of {bound:g}")
     problems += [f"{row}: {status}, {text}" for row, (_, _, status, text) in rows.items() if status != "pass"]
     if kit_name == "sky130" and not (rc and rc[0]):
         problems.append("the RC offset check did not pass" if rc else "the RC offset check did not run")
