@@ -59,7 +59,7 @@ Findings of the first review
      - high
      - The least-area trial sits on its estimated limits and fails a 40-sample run in most draws.
      - The search keeps its own tighter targets and confirms the chosen point after extraction.
-     - Not built yet: the optimiser is pending. The hand-chosen sizing meets energy with 228.6 fJ against the 250 fJ limit, short of the 220 fJ search target, and delay with 1.04 ns, inside the 1.2 ns search target (``signoff run`` at commit 9eff0bb).
+     - ``surpa/sizing/search.py`` holds offset 32 mV, noise 1.05 mV, delay 1.2 ns at ss_cold (1.5 ns at 0.9 VDD), energy 220 fJ and no wrong decision, and ``python -m surpa.sizing.search confirm`` signs off the best trials on copies of the project until one meets every binding row and the low-supply targets. On SG13G2 trial 95 (232.7 um2) met every binding row but read 1.516 ns at 0.9 VDD after extraction, and trial 72 (235.2 um2) was confirmed and signed off (``designs/strongarm_sg13g2.confirm.md``). On SKY130 no trial of 100 met the targets, which ``signoff/pending`` lists.
    * - DR-10
      - medium
      - Small sizes meet delay at 1.8 V and miss it at 1.62 V, at ss and -40 °C.
@@ -104,7 +104,7 @@ After the first comparator landed, Magic's RC extraction of it failed the decisi
      - medium
      - The search's trials and its confirmation would never see a resistive offset, so a least-area point could fail only in sign-off.
      - The confirmation runs every binding row on the extracted netlist, the 40-sample Monte Carlo and the own RC offset check, and a miss moves to the next-best trial.
-     - Not built yet: the optimiser's row in ``signoff/pending`` carries the rule.
+     - The confirmation runs ``signoff run`` with every binding row, the 40-sample offset row included, on the candidate's extracted netlist, and on SKY130 the own RC offset check (``confirm_trial`` in ``surpa/sizing/search.py``, with its cases in ``tests/test_search.py``). On SG13G2 the extracted netlist carries wire resistance itself.
    * - DR-16
      - medium
      - Extractor tests of one line, two lines, a via chain or a total capacitance read the same on a layout and its mirror image, so a handed SG13G2 extractor passes them.

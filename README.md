@@ -180,17 +180,17 @@ The generators name layers by their SKY130 roles, and the SG13G2 module maps eac
 
 Port pins are drawn on datatype 2 and their labels on datatype 25 of each metal. The module refuses a finger under 0.3 um, where the PCell widens the diffusion at the contacts and, off the 10 nm grid, draws no contacts at all, and it refuses any size off the 10 nm grid. `signoff` loads the kit's OSDI models and corner libraries itself, so the SG13G2 configurations have no `[spice]` table. Sign-off on SG13G2 simulates the netlists of SURPA's own extractor, which adds every wire's resistance and capacitance from the kit's layer stack and has no handedness (see `doc/extraction_sg13g2.md`). The resistor array alone is signed off on Magic's RC extraction, for the reason given there.
 
-The comparator's sizes are in `designs/strongarm_sg13g2.toml`. The input pair is 0.3 um long and the nMOS latch 0.2 um, because the lv nMOS threshold rises at the shortest lengths: at a gate voltage of 0.6 V at ss and -40 °C, a device 1 um wide conducts 18.9 uA at a length of 0.3 um against 5.4 uA at 0.13 um (an operating point of single devices with the kit's ss models). The sizes were chosen on the extracted netlist, because there the delay was 1.6 times and the energy 1.5 times the schematic's (`signoff sim --schematic` against `signoff run` at these sizes). The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
+The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths: at a gate voltage of 0.6 V at ss and -40 °C, a device 1 um wide conducts 18.9 uA at a length of 0.3 um against 5.4 uA at 0.13 um (an operating point of single devices with the kit's ss models), and the search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
 
 | Row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
-| delay at ±1 mV | 1.5 ns | 0.863 ns | worst corner, ss_cold |
-| energy per decision | 250 fJ | 127.3 fJ (EDP 72.8 fJ ns) | tt |
+| delay at ±1 mV | 1.5 ns | 0.877 ns | worst corner, ss_cold |
+| energy per decision | 250 fJ | 122.3 fJ (EDP 72.7 fJ ns) | tt |
 | wrong decisions at ±1 mV, vicm 0.5 to 0.8 VDD | 0 | 0 | every corner |
-| delay at 1.08 V (stretch) | 1.5 ns | 1.468 ns | worst corner, ss_cold |
+| delay at 1.08 V (stretch) | 1.5 ns | 1.455 ns | worst corner, ss_cold |
 | wrong decisions at 1.08 V (stretch) | 0 | 0 | ss_cold, ss_hot, ff_hot |
-| area with guard rings | 400 um2 | 241.8 um2 | layout |
-| p against q, xp against xq | 5 aF | 0.15 aF, 0.67 aF (Magic); 0.54 aF, 14.05 aF (own) | extracted netlist |
+| area with guard rings | 400 um2 | 235.2 um2 (hand baseline 254.9 um2) | layout |
+| p against q, xp against xq | 5 aF | 0.16 aF, 0.71 aF (Magic); 0.60 aF, 14.05 aF (own) | extracted netlist |
 
 | Primitive row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
@@ -199,26 +199,26 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`. The input pair is
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The figures come from `.ci/run` on a clean clone at commit f001b3c (`signoff run` of both SG13G2 configurations on the own extractor's netlists, the resistor array on Magic's, and `make checks`), except the mirror nets' capacitance on Magic's netlist, which `make checks` reads. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
+The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` of trial 72 on a copy of the project at commit 5b908b6 (`designs/strongarm_sg13g2.confirm.md`), and the mirror nets' capacitance from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit 35399e3. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
 
 ## Characterisation
 
 | Row | Limit | SKY130 | SG13G2 | Where |
 | --- | --- | --- | --- | --- |
-| offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 23.6 mV | 19.5 mV | tt, Vicm 0.5 VDD |
+| offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 23.6 mV | 16.1 mV | tt, Vicm 0.5 VDD |
 | built-in offset with no mismatch (stretch) | ±0.3 mV | -0.003 mV | 0.07 to 0.44 mV (worst ff_hot, 0.8 VDD) | every corner, Vicm 0.5 and 0.8 VDD |
-| input-referred noise sigma, erf fit | 1.2 mV | 0.461 mV | 0.492 mV | tt, Vicm 0.5 VDD |
-| kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.8 mV | 72.7 mV | worst corner, ff_hot |
-| EDP (stretch) | none | 152.0 fJ ns | 72.8 fJ ns | tt |
+| input-referred noise sigma, erf fit | 1.2 mV | 0.461 mV | 0.538 mV | tt, Vicm 0.5 VDD |
+| kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.8 mV | 79.5 mV | worst corner, ff_hot |
+| EDP (stretch) | none | 152.0 fJ ns | 72.7 fJ ns | tt |
 | FOM, EDP VDD / ICMR (stretch) | none | 276.3 fJ ns | 111.9 fJ ns | tt |
 
 The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`).
 
 `make characterise` writes the delay against Vid at tt and ss_cold on each kit's extracted netlist to `doc/delay_table_<kit>.csv`. That target is not part of `make test`.
 
-The noise fit's sigma has a standard error of 0.018 mV on SKY130 and 0.019 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 3.1% on SKY130 and 0.2% on SG13G2. The reset switches' sampled noise on node p reads 1.079 and 0.941 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
+The noise fit's sigma has a standard error of 0.018 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 3.1% on SKY130 and 1.0% on SG13G2. The reset switches' sampled noise on node p reads 1.079 and 0.928 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
 
-The figures come from `.ci/run` on a clean clone at commit f001b3c, timed on two cores. SG13G2 parasitics come from SURPA's own extractor.
+The SKY130 figures come from `.ci/run` on a clean clone at commit f001b3c, timed on two cores, and the SG13G2 figures from `signoff run` of the search's trial 72 on a copy of the project at commit 5b908b6. SG13G2 parasitics come from SURPA's own extractor.
 
 ## Benches
 
