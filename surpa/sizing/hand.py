@@ -41,10 +41,11 @@ class Figures:
 
 
 def wiring(kit_name):
-    """The search's wiring estimate as one capacitance a net; coupling to the mirror net counts twice."""
+    """The search's wiring estimate on the model's nets, one capacitance a net; coupling to the mirror
+    net counts twice. The model takes the tail and the clock from the devices alone."""
     search.space(kit_name)
     table = search.WIRING_FF[kit_name]
-    added = dict(table["ground"])
+    added = {net: value for net, value in table["ground"].items() if net in model.NETS}
     for (first, second), value in table["coupling"].items():
         added[first] += 2 * value
         added[second] += 2 * value
