@@ -199,7 +199,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` of trial 72 on a copy of the project at commit 5b908b6 (`designs/strongarm_sg13g2.confirm.md`), and the mirror nets' capacitance from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit 35399e3. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.24 ns at ss_hot against the 1.5 ns limit), which `signoff/pending` lists.
+The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` of trial 72 on a copy of the project at commit 5b908b6 (`designs/strongarm_sg13g2.confirm.md`), and the mirror nets' capacitance from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit 35399e3. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
 
 ## Characterisation
 
