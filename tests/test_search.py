@@ -20,7 +20,7 @@ KITS = ("sky130", "sg13g2")
 
 # figures that meet every target exactly
 MET = {"area_um2": 200.0, "offset_mv": 32.0, "noise_mv": 1.05, "delay_ns": 1.2, "delay_low_ns": 1.5,
-       "energy_fj": 220.0, "wrong": 0}
+       "energy_fj": 220.0, "wrong": 0, "wrong_low": 0}
 
 
 def stand_in(monkeypatch, offsets_mv=(20.0,), noise_mv=0.8):
@@ -102,7 +102,7 @@ def test_figures_on_every_target_are_feasible():
 
 @pytest.mark.parametrize("name, over", [
     ("offset_mv", 32.01), ("noise_mv", 1.051), ("delay_ns", 1.201), ("delay_low_ns", 1.501),
-    ("energy_fj", 220.1), ("wrong", 1), ("delay_ns", math.inf), ("delay_low_ns", math.inf),
+    ("energy_fj", 220.1), ("wrong", 1), ("wrong_low", 1), ("delay_ns", math.inf), ("delay_low_ns", math.inf),
 ])
 def test_figure_just_past_its_target_is_infeasible(name, over):
     constraints, misses = search.judge(dict(MET, **{name: over}))
@@ -113,10 +113,10 @@ def test_figure_just_past_its_target_is_infeasible(name, over):
 
 def test_trial_that_got_further_ranks_ahead():
     stopped = dict(MET, offset_mv=33.0)
-    for name in ("delay_ns", "delay_low_ns", "energy_fj", "wrong"):
+    for name in ("delay_ns", "delay_low_ns", "energy_fj", "wrong", "wrong_low"):
         del stopped[name]
     undecided = dict(MET, delay_low_ns=math.inf)
-    del undecided["energy_fj"], undecided["wrong"]
+    del undecided["energy_fj"], undecided["wrong"], undecided["wrong_low"]
     faster, slower = dict(undecided, delay_ns=0.6), dict(undecided, delay_ns=1.1)
     decided = dict(MET, energy_fj=400.0, wrong=2)
     scores = [sum(value for value in search.judge(figures)[0] if value > 0)
@@ -152,10 +152,27 @@ def test_worse_low_supply_delay_is_held_to_the_target(first, second):
     assert result.summary()["delay_low_ns"] == 1.51 and not result.feasible
 
 
-@pytest.mark.parametrize("run", ["wrong_0.5", "wrong_0.8", "wrong_low_0.5", "wrong_low_0.8"])
-def test_one_wrong_decision_anywhere_is_infeasible(run):
+@pytest.mark.parametrize("run, name", [("wrong_0.5", "wrong"), ("wrong_0.8", "wrong"), ("wrong_low_0.5", "wrong_low"),
+                                       ("wrong_low_0.8", "wrong_low")])
+def test_one_wrong_decision_anywhere_is_infeasible(run, name):
     result = trial_result(dict(FULL_RUNS, **{run: 1}))
-    assert result.summary()["wrong"] == 1 and not result.feasible
+    assert result.summary()[name] == 1 and not result.feasible
+
+
+def test_held_apart_figures_are_recorded_but_gate_nothing():
+    held = search.HELD_APART["sky130"]
+    missed = dict(MET, delay_low_ns=math.inf, wrong_low=3)
+    constraints, misses = search.judge(missed, held=held)
+    print(constraints, misses)
+    assert not misses and all(value <= 0 for value in constraints)
+    assert [line.split()[0] for line in search.judge(missed)[1]] == ["delay_low_ns", "wrong_low"]
+
+    # a held kit still holds every binding target
+    for name, over in (("energy_fj", 220.1), ("delay_ns", 1.201), ("wrong", 1)):
+        assert search.judge(dict(missed, **{name: over}), held=held)[1][0].startswith(name)
+    runs = dict(FULL_RUNS, delay_low_p1=math.inf, **{"wrong_low_0.5": 2})
+    assert search.Result(0, {}, area_um2=200.0, offset_mv=20.0, noise_mv=0.8, runs=runs, held=held).feasible
+    assert not trial_result(runs).feasible
 
 
 def test_full_runs_within_targets_are_feasible_and_missing_runs_are_not():
@@ -375,6 +392,9 @@ def test_confirmation_holds_the_low_supply_targets(stretch, problem):
     print(problems)
     assert (problems == []) if problem is None else any(line.startswith(problem) for line in problems)
 
+    # SKY130 holds them apart, so they keep no trial from being confirmed there
+    assert search.problems_of("sky130", rows, (True, ["rc offset: pass"]), stretch) == []
+
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_study_can_start_from_the_design_file(kit_name):
@@ -397,3 +417,8 @@ def test_benchmark_ratio_and_least_violation():
     assert "| 1 | 200.0 | 5 | 250.0 | 2 | 0.800 | 0.000 | 0.000 |" in text
     assert "| 2 | none | 0 | 240.0 | 1 | undefined | 0.400 | 0.000 |" in text
     assert "geometric mean of the ratios over 1 seed is 0.800" in text and "1 trial failed" in text
+    assert "on 2 workers" in text and "held to no target" not in text
+
+    # SKY130 holds its 0.9 VDD figures apart, and the text says so
+    text = search.benchmark_text("sky130", 20, [1], outcome, "benchmark", 3.0, workers=3)
+    assert "on 3 workers" in text and "held to no target" in text

@@ -74,8 +74,16 @@ TARGETS = {
     "delay_low_ns": 1.5,
     "energy_fj": 220.0,
     "wrong": 0,
+    "wrong_low": 0,
 }
-CONSTRAINTS = ("build", "offset_mv", "noise_mv", "delay_ns", "delay_low_ns", "energy_fj", "wrong")
+CONSTRAINTS = ("build", "offset_mv", "noise_mv", "delay_ns", "delay_low_ns", "energy_fj", "wrong", "wrong_low")
+
+# Figures that a kit's search records but holds to no target. On SKY130 no trial in 100 (seed 1)
+# and none of the benchmark's 180 met both the 0.9 VDD delay at ss_cold and the energy target:
+# every trial that decided within 1.5 ns there took 309 fJ or more at tt, over the specification's
+# 250 fJ as well. The energy row binds and the low-supply rows are stretch rows, so SKY130 holds
+# the binding targets alone and prints the low-supply figures beside them.
+HELD_APART = {"sky130": ("delay_low_ns", "wrong_low")}
 
 # Estimated wiring in fF on the schematic, from python -m surpa.sizing.search wiring --kit KIT on the
 # extraction of the design file's sizes (220 um2 on SKY130, 242 um2 on SG13G2). Each net's value is
@@ -244,6 +252,7 @@ class Result:
     runs: dict = field(default_factory=dict)
     error: str = None
     seconds: float = 0.0
+    held: tuple = ()
 
     def summary(self):
         """The figures held to the targets; a figure that was not reached is missing."""
@@ -252,16 +261,17 @@ class Result:
         for name, values in delays.items():
             if all(value is not None for value in values):
                 figures[f"{name}_ns"] = worst_delay(values)
-        wrong = [self.runs.get(f"wrong_{supply}{fraction}") for supply in ("", "low_") for fraction in VICM_FRACTIONS]
-        if all(value is not None for value in wrong):
-            figures["wrong"] = sum(wrong)
+        for name, supply in (("wrong", ""), ("wrong_low", "low_")):
+            wrong = [self.runs.get(f"wrong_{supply}{fraction}") for fraction in VICM_FRACTIONS]
+            if all(value is not None for value in wrong):
+                figures[name] = sum(wrong)
         if "energy" in self.runs:
             figures["energy_fj"] = self.runs["energy"]
         return {name: value for name, value in figures.items() if value is not None}
 
     def judged(self):
         """(constraints, misses): one value per CONSTRAINTS, at most zero where met, and the misses in words."""
-        return judge(self.summary(), self.build_error)
+        return judge(self.summary(), self.build_error, self.held)
 
     @property
     def feasible(self):
@@ -278,8 +288,9 @@ def worst_delay(values):
     return max(values)
 
 
-def judge(summary, build_error=None):
+def judge(summary, build_error=None, held=()):
     """Constraint values, each at most zero where its target is met, and the misses in words.
+    A figure named in HELD is recorded but its constraint is zero and it is no miss.
 
     TPE ranks infeasible trials by the sum of their constraints, so a trial that stopped early
     must rank behind one that got further. A miss counts as its relative excess x, or a quarter
@@ -291,12 +302,15 @@ def judge(summary, build_error=None):
     for name in CONSTRAINTS[1:]:
         target = TARGETS[name]
         value = summary.get(name)
+        if name in held:
+            constraints.append(0.0)
+            continue
         if value is None:
             constraints.append(NOT_REACHED)
             continue
         if value > target:
             misses.append(f"{name} {value:.4g} over {target:g}")
-        if name == "wrong":
+        if name in ("wrong", "wrong_low"):
             constraints.append(_below_one(value / 4))
         elif math.isinf(value):
             nominal = summary.get("delay_ns", math.inf) if name == "delay_low_ns" else math.inf
@@ -372,7 +386,7 @@ def evaluate(kit_name, entries, workers):
     start = time.monotonic()
     results = []
     for number, devices, folder in entries:
-        result = Result(number, devices)
+        result = Result(number, devices, held=HELD_APART.get(kit_name, ()))
         results.append(result)
         try:
             result.area_um2 = strongarm.layout(kit, devices).area_um2
@@ -429,7 +443,8 @@ def describe(result):
     else:
         parts.append(f"{summary['area_um2']:.1f} um2")
     for name, unit in (("offset_mv", "mV offset"), ("noise_mv", "mV noise"), ("delay_ns", "ns"),
-                       ("delay_low_ns", "ns at 0.9 VDD"), ("energy_fj", "fJ"), ("wrong", "wrong")):
+                       ("delay_low_ns", "ns at 0.9 VDD"), ("energy_fj", "fJ"), ("wrong", "wrong"),
+                       ("wrong_low", "wrong at 0.9 VDD")):
         if name in summary:
             parts.append(f"{summary[name]:.4g} {unit}")
     if result.error:
@@ -697,16 +712,19 @@ def confirm_trial(kit_name, trial, folder, jobs=2, cores="2-7", log=print):
 
 
 # stretch rows that the search holds as targets, at 0.9 VDD and ss_cold, and their bounds
-LOW_SUPPLY_ROWS = {"delay_low_supply": TARGETS["delay_low_ns"], "decision_low_supply": TARGETS["wrong"]}
+LOW_SUPPLY_ROWS = {"delay_low_supply": ("delay_low_ns", TARGETS["delay_low_ns"]),
+                   "decision_low_supply": ("wrong_low", TARGETS["wrong_low"])}
 
 
 def problems_of(kit_name, rows, rc, stretch=None):
     """What keeps a trial from being confirmed: a binding row that is missing or did not pass, a
-    low-supply stretch row over the search's target or missing, and on SKY130 an RC offset check
-    that did not pass."""
+    low-supply stretch row over the search's target or missing where the kit holds it, and on SKY130
+    an RC offset check that did not pass."""
     problems = [f"{row}: no row in the report" for row in BINDING_ROWS if row not in rows]
-    for row, bound in LOW_SUPPLY_ROWS.items():
+    for row, (name, bound) in LOW_SUPPLY_ROWS.items():
         value = (stretch or {}).get(row)
+        if name in HELD_APART.get(kit_name, ()):
+            continue
         if value is None:
             problems.append(f"{row}: no figure in the report")
         elif value > bound:
@@ -811,7 +829,7 @@ def benchmark(kit_name, trials, seeds, workers=2, log=print):
     return outcome
 
 
-def benchmark_text(kit_name, trials, seeds, outcome, command, minutes):
+def benchmark_text(kit_name, trials, seeds, outcome, command, minutes, workers=2):
     kit_title = "SKY130" if kit_name == "sky130" else "SG13G2"
     lines = [f"# Area search benchmark on {kit_title}", "",
              f"The search's TPE sampler is compared here with Optuna's random sampler, each with {trials} trials "
@@ -819,7 +837,9 @@ def benchmark_text(kit_name, trials, seeds, outcome, command, minutes):
              "on the schematic with the estimated wiring) and are held to the same targets, and neither study starts "
              "from the design file's sizes. The ratio is TPE's least feasible area over the random sampler's, so a "
              "ratio under 1 favours TPE. Where a sampler found no feasible trial, its least violation is the sum of "
-             "the positive constraints of its nearest trial, on the scale that TPE ranks infeasible trials by.", "",
+             "the positive constraints of its nearest trial, on the scale that TPE ranks infeasible trials by."
+             + (" As in the search on this kit, the delay and the decisions at 0.9 VDD are recorded but held to no target."
+                if HELD_APART.get(kit_name) else ""), "",
              "| Seed | TPE least area (um2) | TPE feasible | Random least area (um2) | Random feasible | Ratio "
              "| TPE least violation | Random least violation |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -840,7 +860,7 @@ def benchmark_text(kit_name, trials, seeds, outcome, command, minutes):
     failures = sum(value[2] for value in outcome.values())
     if failures:
         lines += ["", f"{_count(failures, 'trial')} failed and counted as neither feasible nor infeasible."]
-    lines += ["", f"The benchmark took {minutes:.0f} minutes on 2 workers. It was run at commit {commit()} with "
+    lines += ["", f"The benchmark took {minutes:.0f} minutes on {workers} workers. It was run at commit {commit()} with "
               "the following command:", "", "```", command, "```", ""]
     return "\n".join(lines)
 
@@ -914,8 +934,9 @@ def main(argv=None):
             start = time.monotonic()
             outcome = benchmark(arguments.kit, arguments.trials, seeds, arguments.workers)
             path = Path("doc") / f"search_benchmark_{arguments.kit}.md"
-            path.write_text(benchmark_text(arguments.kit, arguments.trials, seeds, outcome, command,
-                                           (time.monotonic() - start) / 60))
+            minutes = (time.monotonic() - start) / 60
+            path.write_text(benchmark_text(arguments.kit, arguments.trials, seeds, outcome, command, minutes,
+                                           arguments.workers))
             print(f"wrote {path}")
             return 0
         if arguments.command == "wiring":

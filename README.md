@@ -70,6 +70,8 @@ Every distance that the block and primitive code draw with comes from the kit mo
 
 Sign-off simulates the netlist that Magic extracts with capacitance only (`parasitics = "c"`), because Magic's RC extraction is handed. Extracted with wire resistance, the layout's trip point with no mismatch at tt reads +0.279 mV at Vicm 0.5 VDD and +2.568 mV at 0.8 VDD. Its mirror image about the axis, which is the same circuit, reads -0.270 and -2.486 mV. The offset follows the side of the layout, so only half the sum (+0.005 and +0.041 mV) comes from the drawing, and half the difference (0.275 and 2.527 mV) is the extractor's. An exact mirror layout can't cancel a handed extractor. With `parasitics = "rc"` on `strongarm`, the decision row fails in 16 of its 28 runs, at 0.7 and 0.8 VDD at every corner and at 0.6 VDD at sf and ff_hot, and the spec group takes 40 s against 9 s with capacitance only. The trip points come from `python -m surpa.measure.rc_offset ... --time-step 2p`, and the decision runs from `signoff run --only spec` on a copy of commit 7039c1b with that one line added.
 
+Those figures are of the hand-chosen sizes before the area search (220.2 um2). The layout of the search's trial 86 reads +0.099 and +0.392 mV, and its mirror image -0.111 and -0.670 mV (`designs/strongarm_sky130.confirm.md`).
+
 Wire resistance is therefore checked by an own measurement of the figure itself. `make checks` extracts `strongarm_rc` and `strongarm_mirror` with resistance, bisects the trip point of each with no mismatch at Vicm 0.5 and 0.8 VDD at tt (four ngspice runs in parallel, one thread each, `benches/offset.sp` at 0.01 mV), and requires half the sum to lie within ±0.3 mV, the bound of the stretch row offset_systematic. Half the difference is printed as the extractor's handedness, with no limit. A comparison of the mirror nets' resistances can't stand in for this check, because the offset comes from where the extractor hangs capacitance along the resistor network.
 
 | Vicm | Layout | Mirror image | Offset (half the sum) | Handedness (half the difference) |
@@ -81,18 +83,18 @@ The table is the output of `make checks` at commit 7039c1b, at the bench's 10 ps
 
 ## Sizes and figures
 
-The sizes are in `designs/strongarm_sky130.toml`. They were chosen by hand on the schematic with `signoff sim ... --schematic`, then adjusted after extraction, where the wiring nearly doubles the energy, to leave energy a margin.
+The sizes are in `designs/strongarm_sky130.toml`, from the area search (see Sizing).
 
 | Row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
-| delay at ±1 mV | 1.5 ns | 1.037 ns | worst corner, ss_cold |
-| energy per decision | 250 fJ | 227.7 fJ | tt |
+| delay at ±1 mV | 1.5 ns | 1.148 ns | worst corner, ss_cold |
+| energy per decision | 250 fJ | 219.0 fJ | tt |
 | wrong decisions at ±1 mV, vicm 0.5 to 0.8 VDD | 0 | 0 | every corner |
-| area with guard rings | 400 um2 | 220.2 um2 | layout |
-| p against q, xp against xq | 5 aF | 0.4 aF, 1.9 aF | extracted netlist |
-| RC offset, half the sum over the layout and its mirror image | ±0.3 mV | +0.005 mV, +0.041 mV | Vicm 0.5 and 0.8 VDD, tt |
+| area with guard rings | 400 um2 | 216.0 um2 (hand baseline 403.6 um2) | layout |
+| p against q, xp against xq | 5 aF | 0.35 aF, 1.93 aF | extracted netlist |
+| RC offset, half the sum over the layout and its mirror image | ±0.3 mV | -0.006 mV, -0.139 mV | Vicm 0.5 and 0.8 VDD, tt |
 
-The figures come from `make test` at commit 7039c1b (`signoff run signoff/strongarm_sky130.toml` and `make checks`). The layout is the same to the nm as at commit 9eff0bb, and the delay and energy benches now run at the time steps in the next section. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree that became the commit with these sizes, the RC offset from the search's confirmation run (`designs/strongarm_sky130.confirm.md`), and the mirror nets' capacitance from `signoff extract` and `python -m surpa.measure.symmetry` as `make checks` runs them. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Sizing
 
@@ -107,7 +109,7 @@ Each design file holds two sizings of the comparator. `[strongarm]` is the signe
 
 The delay model is the constant-gm, velocity-saturation device of the reference thesis (section 4.5.1, equations 4.23 and 4.24), with the pre-amplification time and gain of section 4.2.2 and the regeneration time from the latch's gm. Its constants are fitted at every corner from single-device ngspice runs at six lengths. On the schematic at Vid = 1 mV its delay is 0.92 times the transient's at tt on SKY130 and 0.90 times on SG13G2, and `tests/test_model.py` holds it within 25%. The mismatch fit samples single-finger devices over a W by L grid that spans the search's bounds, and the comparator's offset estimate refers the latch and reset devices to the input through the pre-amplification gain, which errs on the high side.
 
-The hand baseline starts from the least sizes, with the input pair at twice the least length, and widens the device that the worst missed search target calls for until the model meets every target. The search draws widths, lengths and finger counts with Optuna's TPE sampler (seed 1, 100 trials), starting from the design file's own sizes. Each trial builds the layout for its bounding-box area, estimates offset and noise, and then runs ngspice on the schematic with the wiring capacitance of the extracted layout. It runs delay and decisions at ss_cold at nominal supply and at 0.9 VDD (decisions with 30 aF more on p), and energy at tt. The targets are tighter than the specification: offset 32 mV, noise 1.05 mV, delay 1.2 ns (1.5 ns at 0.9 VDD), energy 220 fJ and no wrong decision. The best trials are then laid out, extracted and signed off in a copy of the project, with the 40-sample offset row, and on SKY130 the own RC offset check, until one meets every binding row.
+The hand baseline starts from the least sizes, with the input pair at twice the least length, and widens the device that the worst missed search target calls for until the model meets every target. The search draws widths, lengths and finger counts with Optuna's TPE sampler (seed 1, 100 trials), starting from the design file's own sizes. Each trial builds the layout for its bounding-box area, estimates offset and noise, and then runs ngspice on the schematic with the wiring capacitance of the extracted layout. It runs delay and decisions at ss_cold at nominal supply and at 0.9 VDD (decisions with 30 aF more on p), and energy at tt. The targets are tighter than the specification: offset 32 mV, noise 1.05 mV, delay 1.2 ns (1.5 ns at 0.9 VDD), energy 220 fJ and no wrong decision. On SKY130 the delay and the decisions at 0.9 VDD are recorded but held to no target, for the reason given below. The best trials are then laid out, extracted and signed off in a copy of the project, with the 40-sample offset row, and on SKY130 the own RC offset check, until one meets every binding row.
 
 The study lives in `build/optimise/<kit>/study.db`. To share one study among several machines, give each machine the same PostgreSQL database and study name and its own seed, with one worker each:
 
@@ -119,9 +121,17 @@ python -m surpa.sizing.search run --kit sg13g2 --trials 200 --seed 2 --workers 1
 | Kit | Feasible trials of 100 | Signed-off sizing | Hand baseline |
 | --- | --- | --- | --- |
 | SG13G2 | 66 | trial 72, 235.2 um2 | 254.9 um2 |
-| SKY130 | 0 | the earlier hand-chosen sizes, 220.2 um2 | 403.6 um2 |
+| SKY130 | 23 | trial 86, 216.0 um2 | 403.6 um2 |
 
-On SG13G2 the least-area trial (95, 232.7 um2) met every binding row after extraction but read 1.516 ns at 0.9 VDD and ss_cold, over the 1.5 ns search target, so trial 72 was taken, whose estimate had 4.5% margin there. On SKY130 no trial met the energy target together with the delay at 0.9 VDD. The 66 trials that decided within 1.5 ns at 1.62 V and ss_cold all took 309 fJ or more at tt, because the input pair runs near threshold there and only a wide pair is fast enough. The SKY130 search therefore stays open in `signoff/pending`, and the SKY130 comparator keeps its hand-chosen sizes. The figures come from `python -m surpa.sizing.search run --kit KIT --trials 100 --seed 1 --workers 2` on the working tree after commit bd177e2, the SG13G2 run with the start from the design file's sizes and the SKY130 run from before that start was added, and from `signoff run` of trials 95 and 72 on copies of the project.
+On SG13G2 the least-area trial (95, 232.7 um2) met every binding row after extraction but read 1.516 ns at 0.9 VDD and ss_cold, over the 1.5 ns search target, so trial 72 was taken, whose estimate had 4.5% margin there. `designs/strongarm_<kit>.confirm.md` records each confirmation with its runs.
+
+On SKY130 the low-supply targets can't be met together with the energy target. The first SKY130 run held every target and found no feasible trial in 100. Every trial in it that decided within 1.5 ns at 1.62 V and ss_cold took 309 fJ or more at tt, over the specification's 250 fJ as well, because the input pair runs near threshold there and only a wide pair is fast enough. A benchmark of 180 more trials (30 each for TPE and random sampling on seeds 1 to 3) found none either. Energy is a binding row and the 0.9 VDD rows are stretch rows, so the SKY130 search holds the binding targets alone and prints the 0.9 VDD figures beside them (`HELD_APART` in `surpa/sizing/search.py`). Its least-area trial, 75 (215.9 um2), met every binding row after extraction but read -0.308 mV in the RC offset check at 0.8 VDD, so trial 86 was taken. At 1.62 V and ss_cold the signed-off comparator still does not decide within the half clock period, and `signoff/pending` lists the two stretch rows with their figures.
+
+The SG13G2 figures come from `python -m surpa.sizing.search run --kit sg13g2 --trials 100 --seed 1 --workers 2 --restart` on the working tree after commit bd177e2 and from `signoff run` of trials 95 and 72 on copies of the project. The SKY130 figures come from `python -m surpa.sizing.search run --kit sky130 --trials 100 --seed 1 --workers 6 --restart` and `python -m surpa.sizing.search confirm --kit sky130 --jobs 4` on the working tree after commit 2cc1385, and the first SKY130 run from the working tree after commit bd177e2, before the search started from the design file's sizes.
+
+### Benchmark
+
+`python -m surpa.sizing.search benchmark --kit KIT` runs the TPE search and Optuna's random sampler with the same trial count on the same seeds, neither starting from the design file, and writes the ratio of their least feasible areas to `doc/search_benchmark_<kit>.md`. On SG13G2, with 50 trials a sampler, TPE's least area is 0.902 of the random sampler's (the geometric mean over seeds 1 to 3).
 
 ## Primitives
 
@@ -205,20 +215,20 @@ The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` o
 
 | Row | Limit | SKY130 | SG13G2 | Where |
 | --- | --- | --- | --- | --- |
-| offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 23.6 mV | 16.1 mV | tt, Vicm 0.5 VDD |
+| offset, abs(mean) + 3 sigma over 40 samples | 40 mV | 25.0 mV | 16.1 mV | tt, Vicm 0.5 VDD |
 | built-in offset with no mismatch (stretch) | ±0.3 mV | -0.003 mV | 0.07 to 0.44 mV (worst ff_hot, 0.8 VDD) | every corner, Vicm 0.5 and 0.8 VDD |
-| input-referred noise sigma, erf fit | 1.2 mV | 0.461 mV | 0.538 mV | tt, Vicm 0.5 VDD |
-| kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.8 mV | 79.5 mV | worst corner, ff_hot |
-| EDP (stretch) | none | 152.0 fJ ns | 72.7 fJ ns | tt |
-| FOM, EDP VDD / ICMR (stretch) | none | 276.3 fJ ns | 111.9 fJ ns | tt |
+| input-referred noise sigma, erf fit | 1.2 mV | 0.475 mV | 0.538 mV | tt, Vicm 0.5 VDD |
+| kickback on 100 fF through 10 MOhm (stretch) | 5 mV | 66.0 mV | 79.5 mV | worst corner, ff_hot |
+| EDP (stretch) | none | 160.4 fJ ns | 72.7 fJ ns | tt |
+| FOM, EDP VDD / ICMR (stretch) | none | 291.6 fJ ns | 111.9 fJ ns | tt |
 
 The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`).
 
 `make characterise` writes the delay against Vid at tt and ss_cold on each kit's extracted netlist to `doc/delay_table_<kit>.csv`. That target is not part of `make test`.
 
-The noise fit's sigma has a standard error of 0.018 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 3.1% on SKY130 and 1.0% on SG13G2. The reset switches' sampled noise on node p reads 1.079 and 0.928 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
+The noise fit's sigma has a standard error of 0.019 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 2.5% on SKY130 and 1.0% on SG13G2. The reset switches' sampled noise on node p reads 0.990 and 0.928 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
 
-The SKY130 figures come from `.ci/run` on a clean clone at commit f001b3c, timed on two cores, and the SG13G2 figures from `signoff run` of the search's trial 72 on a copy of the project at commit 5b908b6. SG13G2 parasitics come from SURPA's own extractor.
+The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree that became the commit with the search's sizes, and the SG13G2 figures from `signoff run` of the search's trial 72 on a copy of the project at commit 5b908b6. SG13G2 parasitics come from SURPA's own extractor.
 
 ## Benches
 
