@@ -12,7 +12,7 @@ SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigit
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout test unit checks signoff characterise optimise clean
+.PHONY: all layout views datasheet test unit checks signoff characterise optimise clean
 
 all: layout
 
@@ -22,13 +22,38 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
-# rebuild every layout and netlist from source, and the own extraction of every SG13G2 cell,
-# which SG13G2 sign-off simulates
+# rebuild every layout and netlist from source, the comparator's LEF, which signoff holds
+# against the committed view, and the own extraction of every SG13G2 cell, which SG13G2
+# sign-off simulates
 layout: $(INSTALLED)
 	for kit in $(KITS); do $(PYTHON) -m surpa.build $$kit || exit 1; done
+	for kit in $(KITS); do \
+		$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/strongarm.gds strongarm \
+			--out build/$$kit/lef/strongarm.lef || exit 1; \
+	done
 	for cell in $(SG13G2_CELLS); do \
 		$(PYTHON) -m surpa.extract build/sg13g2/gds/$$cell.gds $$cell build/sg13g2/spice/$$cell.spice \
 			build/sg13g2/extracted/$$cell.spice || exit 1; \
+	done
+
+# the committed views of every kit: symbols and LEF from the fresh build, and the Verilog
+# model from the last make signoff, which must have run on this build
+views: layout
+	for kit in $(KITS); do \
+		$(PYTHON) -m surpa.views.symbol --kit $$kit --out views/$$kit || exit 1; \
+		$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/strongarm.gds strongarm \
+			--out views/$$kit/strongarm.lef || exit 1; \
+		$(PYTHON) -m surpa.views.verilog $$kit --report build/signoff/strongarm_$$kit/report.json || exit 1; \
+	done
+
+# the datasheets from the last make signoff, with no layout rebuilt since; COMMIT names the
+# commit that the sign-off run was made from
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet: $(INSTALLED)
+	for kit in $(KITS); do \
+		$(PYTHON) -m surpa.views.datasheet --kit $$kit --report build/signoff/strongarm_$$kit/report.json \
+			--values build/signoff/strongarm_$$kit/spec/values.csv --out doc/datasheet_strongarm_$$kit.md \
+			--commit $(COMMIT) || exit 1; \
 	done
 
 test: unit layout checks signoff

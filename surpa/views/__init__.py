@@ -1,0 +1,1 @@
+"""Views of the blocks: symbol, LEF, Verilog model and datasheet."""

@@ -11,6 +11,7 @@ SURPA runs on a Linux machine with these tools on the PATH:
 | Python 3.11 with `venv` | the generators, own checks and tests |
 | KLayout, Magic, Netgen | DRC, extraction and LVS, run by `signoff` |
 | ngspice | every bench |
+| xschem, Icarus Verilog, OpenROAD | the tests of the symbols, the Verilog model and the LEF |
 | `signoff` | the project's sign-off command |
 | the SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT` | device models, rule decks, and on SG13G2 the SG13_dev PCells |
 
@@ -42,7 +43,7 @@ Each of them creates the virtual environment `.venv` from `pyproject.toml` when 
    - `pytest -m extracted` on four test files runs every bench at its own time step and at 2 ps on the extracted netlists at tt and holds the figures together (`tests/test_timestep.py`), compares the own SG13G2 extraction of the comparator and of its mirror image (`tests/test_extract.py`), holds the noise bench's sampled reset noise on node p to kT/C (`tests/test_noise.py`), and holds the mismatch fit's offset estimate to 40 Monte Carlo trip points of a small comparator on each kit (`tests/test_mismatch.py`).
 4. `make signoff`: `signoff run` on every configuration in `signoff/`, then `python -m surpa.checks.area`, which compares each comparator's gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
-The target fails when any step fails. `.ci/run` installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
+The target fails when any step fails. `make views` and `make datasheet` are not part of `make test` (see Views). `.ci/run` checks that every tool it uses is on the PATH, installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
 
 While you work on one bench, run it alone, on the schematic or on the extracted netlist. Activate the environment first (`. .venv/bin/activate`), because the benches' post scripts need its packages:
 
@@ -260,6 +261,198 @@ The largest time step is the deck parameter `tstep`. For each bench it is the co
 On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and an EDP and PDP 0.96% off for energy. The trip point on the capacitance-only netlist does not move up to 20 ps and moves by 0.009 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` on the comparator of commit b5347ed, on Magic's extraction of the comparator that `make checks` writes.
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
+
+## Views
+
+Each kit has its small views of the comparator in `views/<kit>/`, written from the design and from the measured tables, and each names its generator and command in its first line. `make views` writes the xschem symbols and the LEF from the fresh build and the Verilog model from the last `make signoff`, and `make datasheet` writes the datasheets from that same run. Run `make signoff` first, and commit the views whenever the design changes, because the tests and `signoff`'s rebuilt check compare the committed views with fresh ones.
+
+| View | File | Generator | Checked by |
+| --- | --- | --- | --- |
+| xschem symbol | `views/<kit>/<cell>.sym`, for the comparator and every primitive | `surpa/views/symbol.py` | `tests/test_symbol.py`, which netlists each symbol with xschem |
+| LEF abstract | `views/<kit>/strongarm.lef` | `surpa/views/lef.py` | `signoff`'s lef and rebuilt checks, `tests/test_lef.py`, and `tests/test_openroad_macro.py`, which places the block in an OpenROAD floorplan |
+| Verilog model | `views/<kit>/strongarm.v` | `surpa/views/verilog.py` | `tests/test_verilog_model.py`, an Icarus Verilog testbench against the delay table |
+| datasheet | `doc/datasheet_strongarm_<kit>.md`, with plots in `doc/datasheet/` | `surpa/views/datasheet.py` | `tests/test_datasheet.py` |
+
+### Xschem symbols
+
+Each kit has an xschem symbol of the comparator and of every primitive's reference cell in `views/<kit>/<cell>.sym`. The symbols are generated from the built netlists, so their pins follow the order of the `.subckt` line in `build/<kit>/spice/<cell>.spice`. Each symbol is a plain box of `type=subcircuit` with its inputs on the left, its outputs on the right and its supplies at the top and bottom. Placed instances are named `x1`, `x2` and so on.
+
+To use the symbols, put the kit's folder on xschem's library path and start xschem with the kit's own xschemrc. The kit's xschemrc appends `XSCHEM_USER_LIBRARY_PATH` to the path:
+
+```
+export XSCHEM_USER_LIBRARY_PATH=$PWD/views/sky130
+xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
+```
+
+For SG13G2, use `views/sg13g2` and `$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc`, and set `PDK=ihp-sg13g2`, because that xschemrc takes the kit's folder from `$PDK`. You then place a symbol by its file name, for example `strongarm.sym`.
+
+A symbol has no schematic behind it. Its netlist line only names the subcircuit, so your testbench must include the built netlist, for example with `.include build/sky130/spice/strongarm.spice` in a code block. Each symbol writes a comment naming that file in place of a subcircuit definition. Xschem then prints `no matching .subckt found in spice_sym_def. Ignore`, which is expected. Without that comment xschem would write an empty `.subckt` of the cell, and ngspice would use it instead of the built one without a warning.
+
+| Cell | Left | Right | Top | Bottom |
+| --- | --- | --- | --- | --- |
+| strongarm | inp, inn, clk (in) | outp, outn (out) | vdd | vss |
+| interdigitated_pair, common_centroid_pair | ga, gb (in) | da, db (out) | | s (inout), b |
+| cross_coupled_pair | da (inout) | db (inout) | | s (inout), b |
+| current_mirror | din (in) | dout (out) | | s (inout), b |
+| transmission_gate | a (inout), en, enb (in) | b (inout) | vdd | vss |
+| resistor_array | t0 to t8 (inout) | | | b |
+| guard_ring | g (in) | d (out) | | ring, s (inout) |
+
+Pins at the top and bottom are supplies unless marked otherwise. The directions come from the pin table in `surpa/views/symbol.py`, and the generator refuses a netlist whose ports differ from that table.
+
+After `make layout`, you regenerate the symbols of one kit with:
+
+```
+.venv/bin/python -m surpa.views.symbol --kit sky130 --out views/sky130
+```
+
+The command reads `build/<kit>/spice` unless you give `--spice DIR`. It fails without writing anything when a netlist is missing or has no `.subckt` line of its cell, and it refuses any kit other than `sky130` and `sg13g2`.
+
+`tests/test_symbol.py` places each committed symbol alone in a generated schematic with a pin label on every pin, netlists it with xschem in batch mode and holds the nets of the instance line against the ports of a freshly built netlist, in order. It also fails when a committed symbol differs from a freshly generated one, so you must commit the regenerated symbols whenever a cell's ports change. The test needs `xschem` on the path and `$PDK_ROOT`, and it fails when either is missing.
+
+### LEF abstract
+
+The comparator is handed to a digital flow as a hard macro, with its LEF abstract and its GDS. The abstract of each kit is committed as `views/<kit>/strongarm.lef` and is written from the layout by `surpa.views.lef`.
+
+```
+python -m surpa.views.lef --kit sky130 build/sky130/gds/strongarm.gds strongarm --out views/sky130/strongarm.lef
+python -m surpa.views.lef --kit sg13g2 build/sg13g2/gds/strongarm.gds strongarm --out views/sg13g2/strongarm.lef
+```
+
+`make layout` writes the same file from the fresh GDS to `build/<kit>/lef/strongarm.lef`, and signoff's `rebuilt` check fails when it differs from the committed view. After a change to the layout, you run `make views` and commit the new LEF. Its first line names the command that writes the committed view.
+
+The macro is `strongarm`, of CLASS BLOCK, and FOREIGN names the GDS cell of the same name. Its shapes keep the coordinates of the layout, and ORIGIN is set to the layout's lower-left corner, so the SIZE is the layout's bounding box (guard ring included) and a placement point is the block's lower-left corner. SYMMETRY X Y allows the mirror images, which are the same circuit. Quarter turns are not allowed, because they would turn every gate.
+
+| Port | Direction | Use | SKY130 layer | SG13G2 layer |
+| --- | --- | --- | --- | --- |
+| inp, inn | INPUT | SIGNAL | met2 | Metal3 |
+| clk | INPUT | SIGNAL | met3 | Metal4 |
+| outp, outn | OUTPUT | SIGNAL | met1 | Metal2 |
+| vdd | INOUT | POWER | met1 | Metal2 |
+| vss | INOUT | GROUND | met1 | Metal2 |
+
+Each PIN is the pin shape under the port's label in the top cell (datatype 16 on SKY130, 2 on SG13G2). All other metal, from li1 on SKY130 and Metal1 on SG13G2 upwards, and the vias between the metals are written as OBS. The pins lie inside the block, and no metal of the block lies over them on the layer above, so a router reaches each pin with a via from above. The generator fails, and writes nothing, when a port has no label, a label has no pin shape under it or names no port, or a pin shape carries no label or leaves its metal.
+
+signoff's `lef` check compares the abstract with the layout (size, each pin on its own net's metal, all metal under a PIN or OBS), and `tests/test_lef.py` holds the SIZE to the GDS bounding box, each PIN to the metal of its label and the committed view to a fresh one.
+
+#### Using the block in an OpenROAD floorplan
+
+You read the kit's technology LEF and then the block's LEF. On SKY130 the technology LEF `sky130_fd_sc_hd__nom.tlef` defines the site unithd. On SG13G2 the site CoreSite is defined in `sg13g2_stdcell.lef`, so you read that file as well. The netlist instantiates the comparator by its macro name.
+
+```verilog
+module top (inp, inn, clk, outp, outn);
+  input inp, inn, clk;
+  output outp, outn;
+  strongarm comparator (.inp(inp), .inn(inn), .clk(clk), .outp(outp), .outn(outn));
+endmodule
+```
+
+```tcl
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+read_lef views/sg13g2/strongarm.lef
+read_verilog top.v
+link_design top
+initialize_floorplan -site CoreSite -die_area {0 0 70 70} -core_area {5 5 65 65}
+place_macro -macro_name comparator -location {20 20} -orientation R0 -exact
+```
+
+`place_macro` puts the block's lower-left corner on the location and marks the instance LOCKED. Without `-exact` it needs the routing tracks (`make_tracks`) and moves the block so that as many of its pins as it can lie on them. The block has no Liberty view, so OpenROAD warns that the master has no liberty cell (ORD-2011) and times no path through it. The supply pins are left out of the netlist and joined to the supply nets afterwards.
+
+```tcl
+add_global_connection -net VDD -pin_pattern {^vdd$} -power
+add_global_connection -net VSS -pin_pattern {^vss$} -ground
+global_connect
+```
+
+The block's GDS, `build/<kit>/gds/strongarm.gds`, is merged into the chip's GDS when it is written out. In OpenROAD-flow-scripts you name the LEF in `ADDITIONAL_LEFS` and the GDS in `ADDITIONAL_GDS`, and you can give the `place_macro` line in the file that `MACRO_PLACEMENT_TCL` names.
+
+`tests/test_openroad_macro.py` runs exactly this floorplan on both kits with `openroad -no_init -no_splash -exit tests/cases/openroad/place_macro.tcl`. It requires the instance to be placed, inside the core, with the LEF's size, and every pin where the LEF puts it. A missing LEF fails the test.
+
+### Verilog model
+
+The behavioural model `views/<kit>/strongarm.v` stands in for the comparator when you simulate SAR logic in Icarus Verilog. Its module `strongarm` has the subcircuit's ports in the subcircuit's order, so a netlist that instantiates the cell by position also fits the model. The inputs are `real` ports, which need `-g2012`. Icarus Verilog 12 and 13 both compile the model.
+
+| Port | Verilog type | Direction | Description |
+| --- | --- | --- | --- |
+| inp, inn | real, in volts | in | differential input |
+| clk | wire | in | high evaluates, low resets |
+| outp, outn | reg | out | decision, outp high when inp - inn exceeds the offset |
+| vdd, vss | wire | in | tie to 1'b1 and 1'b0 |
+
+| Parameter | Meaning | SKY130 | SG13G2 |
+| --- | --- | --- | --- |
+| OFFSET_MV | input-referred offset in mV | -0.00329 | 0.06995 |
+| DELAY_NS | delay at Vid = 1 mV in ns | 0.73243 | 0.60116 |
+
+The defaults are written by the generator. OFFSET_MV is the built-in offset with no mismatch (the row `offset_systematic` at tt and Vicm = 0.5 VDD) of the extracted layout, as the offset bench's bisection reads it. DELAY_NS is the tt row at +1 mV of `doc/delay_table_<kit>.csv`.
+
+#### Behaviour
+
+On the rising edge of `clk` the model samples `inp - inn - OFFSET_MV * 1e-3`. After the delay it drives `outp` high and `outn` low when that difference is positive, and the other way round otherwise. An exact tie goes to `outn`. The delay is the tt delay of the table at the difference beyond the offset, interpolated linearly in log |Vid| between rows and held at the end rows outside them, so it runs from 0.90 ns at 0.1 mV to 0.44 ns at 100 mV on SKY130. The positive and negative rows are interpolated separately, because the SG13G2 table is not symmetric about zero.
+
+While `clk` is low both outputs are 0. This is the circuit's reset state, in which the reset switches pull the latch nodes to vdd and the output inverters drive both outputs low. A clock that falls before the delay has passed cancels the decision, as in the circuit. An unknown clock, or `vdd` and `vss` at anything other than 1 and 0, makes both outputs unknown.
+
+Note that the model resets at once. In the extracted circuit at tt, the winning output falls 0.35 ns (SKY130) and 0.32 ns (SG13G2) after the clock's falling edge. Logic that samples the outputs on the falling clock edge therefore sees the decision in the circuit but races with the reset in the model. To avoid this, capture the decision on the rising edge of `outp | outn`.
+
+#### Using the model
+
+Drive the inputs from `real` variables and tie the supplies.
+
+```verilog
+real vdac_p, vdac_n;
+wire outp, outn;
+
+strongarm comparator (
+    .inp(vdac_p), .inn(vdac_n), .clk(clk),
+    .outp(outp), .outn(outn), .vdd(1'b1), .vss(1'b0)
+);
+```
+
+Compile and run it with your testbench.
+
+```
+iverilog -g2012 -o sar.vvp views/sky130/strongarm.v sar_tb.v
+vvp -n sar.vvp
+```
+
+You can set OFFSET_MV to a Monte Carlo sample's offset, and the delay then follows the input beyond that offset. DELAY_NS scales the whole tt curve. With DELAY_NS at the ss_cold row at 1 mV (1.1481 ns on SKY130, 0.87713 ns on SG13G2) the scaled curve is exact at 1 mV only. Elsewhere it lies between 12% below and 17% above the ss_cold rows on SKY130, and between 4% below and 16% above them on SG13G2.
+
+#### Regenerating the model
+
+The generator reads the offset from a sign-off report and the delay from the committed table.
+
+```
+python -m surpa.views.verilog sky130 --report build/signoff/strongarm_sky130/report.json
+```
+
+The report must come from a run that included the spec check, and its `spec/values.csv` must lie beside it. A missing or garbled report, values file or table stops the generator with an error and writes nothing. The first line of the model names the command, and its header names the sign-off run. A report of signoff 1.6c names no commit, and the header says so. `--table` and `--out` override `doc/delay_table_<kit>.csv` and `views/<kit>/strongarm.v`.
+
+`tests/test_verilog_model.py` compiles each committed model with `tests/verilog/strongarm_tb.v` and checks its decisions on either side of the offset, its reset state and its delay against the table within 1 ps. It also checks that the committed model is what the generator writes from the table. The test needs `iverilog` and `vvp` on PATH and fails without them.
+
+### Datasheets
+
+Each kit has a datasheet of the comparator, `doc/datasheet_strongarm_sky130.md` and `doc/datasheet_strongarm_sg13g2.md`, with its plots in `doc/datasheet/`. Each datasheet is written from one sign-off run of the comparator's configuration. It holds the port table, every row of the specification (binding and stretch) with its worst figure, the corner where that figure lies, its margin to the limit and its status, the area of the signed-off cell beside the hand baseline, and the delay margin at the slowest corner that the fault latch_nmos_long must use up before the delay row catches it. Five plots follow: delay against Vid, the offset histogram of the mismatch samples, the noise bench's sweep points with their erf fit, the icmr and vicm benches against the common mode, and the layout drawn by KLayout.
+
+To write the datasheets, run `make signoff` first, then:
+
+```
+python -m surpa.views.datasheet --kit sky130 --report build/signoff/strongarm_sky130/report.json \
+    --values build/signoff/strongarm_sky130/spec/values.csv --out doc/datasheet_strongarm_sky130.md \
+    --commit COMMIT
+```
+
+Use the same command with `sg13g2` in place of `sky130`. The command reads `signoff/strongarm_<kit>.toml` and its limits, `doc/delay_table_<kit>.csv` (from `make characterise`) and `build/<kit>/gds/strongarm.gds`, and `--config`, `--delay-table` and `--gds` can name other files.
+
+`report.json` records neither the commit nor the command of its run. You must therefore give the commit that the report was made from as `--commit`. The datasheet says that this commit was given to the generator. The command is taken to be the full `signoff run` of the configuration that the report names, and you can give another with `--command`. The command is refused without `--command` when the report's run left checks out (verdict PARTIAL). Each plot prints the command and commit of the run behind it. The delay plot prints the heading of its table instead, because that table comes from its own run. On SG13G2 the page and the plots state that the parasitics come from SURPA's own extractor.
+
+The generator checks its inputs against the report, and it writes nothing when a check fails:
+
+- Every row of the specification must either have values in `spec/values.csv` or be listed in the report as not measured, and each status that the generator computes must equal the one in the report. A row that was not measured is shown as not measured, never as zero.
+- The 40 trip points of the offset row come from the sample runs under `spec/offset/`, and their mean and three standard deviations must equal the row's two values in `values.csv`.
+- The noise points are read from the `command.log` of the noise bench, and a fresh erf fit of them must give back the sigma in `values.csv` within 0.1%.
+- The icmr bench's log must hold the FOM of `values.csv`.
+- The GDS must have the sha256 that the report records for it. You must not rebuild the layout between `make signoff` and the datasheet.
 
 ## Known misses
 
