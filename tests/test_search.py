@@ -422,3 +422,7 @@ def test_benchmark_ratio_and_least_violation():
     # SKY130 holds its 0.9 VDD figures apart, and the text says so
     text = search.benchmark_text("sky130", 20, [1], outcome, "benchmark", 3.0, workers=3)
     assert "on 3 workers" in text and "held to no target" in text
+
+    # the commit is the one read when the run started
+    text = search.benchmark_text("sg13g2", 20, [1], outcome, "benchmark", 3.0, revision="abc1234 with local changes")
+    assert "started at commit abc1234 with local changes" in text

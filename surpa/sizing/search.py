@@ -615,8 +615,13 @@ BINDING_ROWS = ("delay", "offset", "noise", "energy", "decision", "area")
 
 
 def commit():
+    """HEAD's short hash, and whether tracked files differ from it; read it before a long run."""
     result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
+    if result.returncode != 0:
+        return "unknown"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    return result.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
 
 
 def with_sizes(design_text, devices):
@@ -740,7 +745,7 @@ ESTIMATES = {"delay": "delay_ns", "offset": "offset_mv", "noise": "noise_mv", "e
              "area": "area_um2"}
 
 
-def confirmation_text(kit_name, records, command, search_command, ranking_data):
+def confirmation_text(kit_name, records, command, search_command, ranking_data, revision=None):
     chosen = next((record for record in records if record["passed"]), None)
     lines = [f"# Confirmation of the area search on {kit_name.upper() if kit_name == 'sky130' else 'SG13G2'}", ""]
     if not records:
@@ -782,7 +787,7 @@ def confirmation_text(kit_name, records, command, search_command, ranking_data):
         lines += ["", "The design file's table for these sizes is:", "", "```toml", design_table(record["devices"]).rstrip(), "```",
                   "", f"The runs are in `{record['folder']}`, which ran:", "", "```", *record["commands"], "```", ""]
     lines += ["## Commands", "", "```", search_command, command, "```", "",
-              f"Commit {commit()} was read from the project when the confirmation ran.", ""]
+              f"Commit {revision or commit()} was read from the project when the confirmation started.", ""]
     return "\n".join(lines)
 
 
@@ -829,7 +834,7 @@ def benchmark(kit_name, trials, seeds, workers=2, log=print):
     return outcome
 
 
-def benchmark_text(kit_name, trials, seeds, outcome, command, minutes, workers=2):
+def benchmark_text(kit_name, trials, seeds, outcome, command, minutes, workers=2, revision=None):
     kit_title = "SKY130" if kit_name == "sky130" else "SG13G2"
     lines = [f"# Area search benchmark on {kit_title}", "",
              f"The search's TPE sampler is compared here with Optuna's random sampler, each with {trials} trials "
@@ -860,7 +865,7 @@ def benchmark_text(kit_name, trials, seeds, outcome, command, minutes, workers=2
     failures = sum(value[2] for value in outcome.values())
     if failures:
         lines += ["", f"{_count(failures, 'trial')} failed and counted as neither feasible nor infeasible."]
-    lines += ["", f"The benchmark took {minutes:.0f} minutes on {workers} workers. It was run at commit {commit()} with "
+    lines += ["", f"The benchmark took {minutes:.0f} minutes on {workers} workers. It was started at commit {revision or commit()} with "
               "the following command:", "", "```", command, "```", ""]
     return "\n".join(lines)
 
@@ -919,9 +924,10 @@ def main(argv=None):
                       f"{'; '.join(trial.user_attrs['misses'])}")
             return 1 if failed(study) else 0
         if arguments.command == "confirm":
+            revision = commit()
             records, search_command, data = confirm(arguments.kit, arguments.tries, arguments.jobs, arguments.cores)
             path = Path("designs") / f"strongarm_{arguments.kit}.confirm.md"
-            path.write_text(confirmation_text(arguments.kit, records, command, search_command, data))
+            path.write_text(confirmation_text(arguments.kit, records, command, search_command, data, revision))
             print(f"wrote {path}")
             chosen = next((record for record in records if record["passed"]), None)
             if chosen is None:
@@ -931,12 +937,13 @@ def main(argv=None):
             return 0
         if arguments.command == "benchmark":
             seeds = [int(seed) for seed in arguments.seeds.split(",")]
+            revision = commit()
             start = time.monotonic()
             outcome = benchmark(arguments.kit, arguments.trials, seeds, arguments.workers)
             path = Path("doc") / f"search_benchmark_{arguments.kit}.md"
             minutes = (time.monotonic() - start) / 60
             path.write_text(benchmark_text(arguments.kit, arguments.trials, seeds, outcome, command, minutes,
-                                           arguments.workers))
+                                           arguments.workers, revision))
             print(f"wrote {path}")
             return 0
         if arguments.command == "wiring":

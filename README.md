@@ -134,6 +134,8 @@ The SG13G2 figures come from `python -m surpa.sizing.search run --kit sg13g2 --t
 
 `python -m surpa.sizing.search benchmark --kit KIT` runs the TPE search and Optuna's random sampler with the same trial count on the same seeds, neither starting from the design file, and writes the ratio of their least feasible areas to `doc/search_benchmark_<kit>.md`. On SG13G2, with 50 trials a sampler, TPE's least area is 0.902 of the random sampler's (the geometric mean over seeds 1 to 3).
 
+On SKY130, with 30 trials a sampler and the 0.9 VDD figures held to no target, neither sampler found a feasible trial on any of the three seeds without the start from the design file, so no ratio is defined. TPE's nearest trial missed its targets by less than the random sampler's on seeds 1 and 3, and by more on seed 2. `doc/search_benchmark_sky130_all_targets.md` records the earlier run with every target held, in which neither sampler found a feasible trial either.
+
 ## Primitives
 
 Every primitive is a function of the kit and its parameters that returns the layout cell, the SPICE subcircuit and the ports. Each has a reference instance, drawn from `designs/primitives_sky130.toml` and signed off on its own in `signoff/primitives_sky130.toml`. An nMOS reference sits in a p+ guard ring, which is its body port. The subcircuits come from templates in `surpa/templates/`, one instance a finger, and share only the parameters with the layout.
