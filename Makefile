@@ -4,6 +4,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 KITS = sky130 sg13g2
+BLOCKS = strongarm attenuator
 CONFIGS = $(foreach kit,$(KITS),signoff/strongarm_$(kit).toml signoff/primitives_$(kit).toml)
 EXTRACTED = build/extracted
 SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigitated_pair common_centroid_pair \
@@ -22,15 +23,15 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
-# rebuild every layout and netlist from source, the comparator's LEF, which signoff holds
+# rebuild every layout and netlist from source, each block's LEF, which signoff holds
 # against the committed view, and the own extraction of every SG13G2 cell, which SG13G2
 # sign-off simulates
 layout: $(INSTALLED)
 	for kit in $(KITS); do $(PYTHON) -m surpa.build $$kit || exit 1; done
-	for kit in $(KITS); do \
-		$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/strongarm.gds strongarm \
-			--out build/$$kit/lef/strongarm.lef || exit 1; \
-	done
+	for kit in $(KITS); do for block in $(BLOCKS); do \
+		$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/$$block.gds $$block \
+			--out build/$$kit/lef/$$block.lef || exit 1; \
+	done; done
 	for cell in $(SG13G2_CELLS); do \
 		$(PYTHON) -m surpa.extract build/sg13g2/gds/$$cell.gds $$cell build/sg13g2/spice/$$cell.spice \
 			build/sg13g2/extracted/$$cell.spice || exit 1; \
@@ -41,8 +42,10 @@ layout: $(INSTALLED)
 views: layout
 	for kit in $(KITS); do \
 		$(PYTHON) -m surpa.views.symbol --kit $$kit --out views/$$kit || exit 1; \
-		$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/strongarm.gds strongarm \
-			--out views/$$kit/strongarm.lef || exit 1; \
+		for block in $(BLOCKS); do \
+			$(PYTHON) -m surpa.views.lef --kit $$kit build/$$kit/gds/$$block.gds $$block \
+				--out views/$$kit/$$block.lef || exit 1; \
+		done; \
 		$(PYTHON) -m surpa.views.verilog $$kit --report build/signoff/strongarm_$$kit/report.json || exit 1; \
 	done
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from surpa import design, kit as kits
-from surpa.blocks import strongarm
+from surpa.blocks import attenuator, strongarm
 from surpa.mirror import flat_copy
 from surpa.primitives import reference
 
@@ -22,6 +22,11 @@ def build(kit_name, out, design_dir=Path("designs")):
     kit = kits.load(kit_name)
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
+    # the attenuator, where the design file sizes one
+    sizes = cells.pop(design.ATTENUATOR, None)
+    if sizes is not None:
+        _write_netlist(out, design.ATTENUATOR, attenuator.netlist(kit, sizes, design_file=str(path)))
+        _write_layout(out, design.ATTENUATOR, attenuator.layout(kit, sizes).owner)
     for name, devices in cells.items():
         _write_netlist(out, name, strongarm.netlist(kit, devices, name, design_file=str(path)))
         component = strongarm.layout(kit, devices, name)

@@ -7,6 +7,13 @@ from pathlib import Path
 DEVICE_KEYS = {"w_um", "l_um", "fingers", "dummies"}
 STRONGARM_DEVICES = ("input", "tail", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p")
 EVEN_FINGERS = ("input", "tail", "latch_n", "latch_p")
+ATTENUATOR = "attenuator"
+ATTENUATOR_PARTS = {
+    "resistor": {"w_um", "l_um"},
+    "gate": {"wn_um", "wp_um", "l_um", "fingers"},
+    "inverter_n": {"w_um", "l_um", "fingers"},
+    "inverter_p": {"w_um", "l_um", "fingers"},
+}
 
 
 class DesignError(ValueError):
@@ -21,15 +28,43 @@ class Device:
     dummies: int = 0
 
 
+@dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Gate:
+    wn_um: float
+    wp_um: float
+    l_um: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Attenuator:
+    resistor: Resistor
+    gate: Gate
+    inverter_n: Device
+    inverter_p: Device
+
+
 def load(path):
-    """Read a design file and return its kit name and a dict of cells, each a dict of Device."""
+    """Read a design file and return its kit name and a dict of cells.
+
+    Each comparator cell is a dict of Device; the [attenuator] table, where there is one, is an Attenuator.
+    """
     path = Path(path)
     data = _read(path)
     cells = {}
     for name, table in data.items():
         if name == "kit":
             continue
-        cells[name] = _strongarm(path, name, table)
+        if name == ATTENUATOR:
+            cells[name] = _attenuator(path, table)
+        else:
+            cells[name] = _strongarm(path, name, table)
     return data["kit"], cells
 
 
@@ -71,3 +106,24 @@ def _strongarm(path, name, table):
             raise DesignError(f"{path} [{name}].{device}: needs an even finger count, got {entry.fingers}")
         devices[device] = entry
     return devices
+
+
+def _attenuator(path, table):
+    if not isinstance(table, dict) or set(table) != set(ATTENUATOR_PARTS):
+        found = sorted(table) if isinstance(table, dict) else table
+        raise DesignError(f"{path} [{ATTENUATOR}]: needs {sorted(ATTENUATOR_PARTS)}, got {found}")
+    parts = {}
+    for part, keys in ATTENUATOR_PARTS.items():
+        values = table[part]
+        if not isinstance(values, dict) or set(values) != keys:
+            found = sorted(values) if isinstance(values, dict) else values
+            raise DesignError(f"{path} [{ATTENUATOR}].{part}: needs {sorted(keys)}, got {found}")
+        try:
+            sizes = {key: int(value) if key == "fingers" else float(value) for key, value in values.items()}
+        except (TypeError, ValueError) as error:
+            raise DesignError(f"{path} [{ATTENUATOR}].{part}: {error}") from error
+        if any(value <= 0 for value in sizes.values()):
+            raise DesignError(f"{path} [{ATTENUATOR}].{part}: sizes must be positive")
+        parts[part] = sizes
+    return Attenuator(Resistor(**parts["resistor"]), Gate(**parts["gate"]), Device(**parts["inverter_n"]),
+                      Device(**parts["inverter_p"]))

@@ -246,8 +246,8 @@ def test_first_comment_names_the_command(built, tmp_path):
 
 # pin table and placement
 
-def test_table_covers_the_comparator_and_every_primitive_reference():
-    assert set(symbol.CELLS) == {"strongarm", *reference.REFERENCES}
+def test_table_covers_every_block_and_every_primitive_reference():
+    assert set(symbol.CELLS) == {"strongarm", "attenuator", *reference.REFERENCES}
 
 
 @pytest.mark.parametrize("kit_name, cell", CASES)

@@ -46,6 +46,8 @@ STACKS = {
 PORTS = {
     "strongarm": {"inp": "INPUT", "inn": "INPUT", "clk": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT",
                   "vdd": "INOUT", "vss": "INOUT"},
+    "attenuator": {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT", "vcm": "INPUT", "s0": "INPUT",
+                   "s1": "INPUT", "vdd": "INOUT", "vss": "INOUT"},
 }
 USES = {"vdd": "POWER", "vss": "GROUND"}
 

@@ -45,6 +45,8 @@ SUPPLY_BOTTOM = Pin("supply", "bottom")
 # direction and side of every port; a key is matched against the whole port name as a pattern
 PINS = {
     "strongarm": {"inp": IN, "inn": IN, "clk": IN, "outp": OUT, "outn": OUT, "vdd": SUPPLY_TOP, "vss": SUPPLY_BOTTOM},
+    "attenuator": {"inp": IN, "inn": IN, "vcm": IN, "s0": IN, "s1": IN, "outp": OUT, "outn": OUT, "vdd": SUPPLY_TOP,
+                   "vss": SUPPLY_BOTTOM},
     "interdigitated_pair": {"da": OUT, "db": OUT, "ga": IN, "gb": IN, "s": INOUT_BOTTOM, "b": SUPPLY_BOTTOM},
     "common_centroid_pair": {"da": OUT, "db": OUT, "ga": IN, "gb": IN, "s": INOUT_BOTTOM, "b": SUPPLY_BOTTOM},
     "cross_coupled_pair": {"da": INOUT_LEFT, "db": INOUT_RIGHT, "s": INOUT_BOTTOM, "b": SUPPLY_BOTTOM},

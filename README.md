@@ -214,6 +214,52 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 
 The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` of trial 72 on a copy of the project at commit 5b908b6 (`designs/strongarm_sg13g2.confirm.md`), and the mirror nets' capacitance from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit 35399e3. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
 
+## The attenuator
+
+The attenuator sits ahead of the comparator and scales the differential input by 0, -6, -12 or -18 dB. Each side is a ladder of eight equal resistor units in series from the input (t8) to vcm (t0), built from the `resistor_array` primitive with a dummy unit at each end. A two-level tree of transmission gates selects the tap: s0 picks t8 or t4 and t2 or t1, and s1 picks between those two, so the signal passes exactly two gates at every step. Two inverters inside the cell make s0b and s1b. The ratio of a step is 1/2^step of (vin - vcm) about vcm, and the output common mode is vcm + ratio (vin_cm - vcm), so with vcm and the input common mode both in 0.5 to 0.8 VDD the comparator's input stays in that range at every step.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| inp, inn | in | differential input |
+| outp, outn | out | attenuated input, to the comparator's inp and inn |
+| vcm | in | common-mode return of both ladders |
+| s0, s1 | in | step code, step = 2 s1 + s0 |
+| vdd, vss | supply | |
+
+The sizes are in the `[attenuator]` table of `designs/strongarm_<kit>.toml`: the unit resistor's width and length, the gates' nMOS and pMOS finger widths, length and finger count, and the inverters' devices. `python -m surpa.build <kit>` writes `build/<kit>/gds/attenuator.gds` and `build/<kit>/spice/attenuator.spice` whenever the design file holds the table.
+
+### Layout
+
+One row holds the two inverters and the twelve gates, the p side's six and then the n side's. Every gate is the `transmission_gate` primitive with its nMOS in a p+ ring and its pMOS in an n-well with a tap strip, and the inverters are drawn the same way. Each ladder sits in its own p+ ring above its side's gates, and one p+ ring closes the block. Metal2 rows between the gates and the ladders carry the taps, the two mux nodes and the output of each side, and Metal3 buses below the row carry vdd and the step code.
+
+Any resistance between the vcm pin and a ladder's t0 adds to its lowest unit and moves every ratio, so the two ladders face each other with their t0 ends in the middle and join on a wide Metal2 plate with no via, and the vcm pin sits at its centre. The inp and inn pins sit on the ladders' own t8 taps for the same reason. With a single via2 in the vcm path, the -18 dB step read 0.4 dB high after extraction on SKY130.
+
+### Figures
+
+Each figure is the worst of the four steps: the step error of largest magnitude against 0, -6.02, -12.04 and -18.06 dB, and the least -3 dB bandwidth into 1 pF on each output, with the input common mode and vcm at VDD/2.
+
+| Corner | SKY130 step error | SKY130 bandwidth | SG13G2 step error | SG13G2 bandwidth |
+| --- | --- | --- | --- | --- |
+| tt | -0.0060 dB | 113.7 MHz | +0.0439 dB | 112.5 MHz |
+| ss_cold | -0.0056 dB | 54.5 MHz | +0.0411 dB | 48.8 MHz |
+| ss_hot | -0.0053 dB | 108.3 MHz | +0.0421 dB | 101.7 MHz |
+| ff_cold | -0.0072 dB | 141.3 MHz | +0.0460 dB | 133.1 MHz |
+| ff_hot | -0.0067 dB | 162.5 MHz | +0.0472 dB | 160.8 MHz |
+| sf | -0.0061 dB | 134.1 MHz | +0.0439 dB | 107.5 MHz |
+| fs | -0.0061 dB | 96.9 MHz | +0.0439 dB | 119.8 MHz |
+
+| Row | SKY130 | SG13G2 |
+| --- | --- | --- |
+| area with guard rings (atten_area) | 2243.8 um2 | 1875.8 um2 |
+| wrong decisions of attenuator and comparator (atten_decision) | 0 at tt, ss_cold and ff_hot | 0 at tt, ss_cold and ff_hot |
+
+The bandwidth misses 100 MHz at ss_cold on both kits, where both devices of each transmission gate run near threshold at VDD/2, and at fs on SKY130. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4. The figures come from `signoff run` of both comparator configurations on the working tree after commit 0c82e9b, with the attenuator as committed next.
+
+The attenuator is signed off on the extracted netlist with wire resistance on both kits. On SG13G2 that netlist is Magic's RC extraction, not SURPA's own, because the own extractor writes 7561 wire resistors for the two ladders and one atten run takes 210 s on its netlist against 9 s on Magic's. At tt the two netlists give step errors of +0.050 and +0.044 dB and bandwidths of 111.5 and 112.5 MHz (`signoff sim signoff/strongarm_sg13g2.toml atten --corner tt` on each). A ladder has no latch whose offset a handed extractor could move.
+
+The sizes were chosen by hand, with about 10% of bandwidth margin at tt after extraction. The area search of the attenuator is not built yet, and `signoff/pending` lists it. The crossing corners are in `doc/crossings.md`.
+
+
 ## Characterisation
 
 | Row | Limit | SKY130 | SG13G2 | Where |
@@ -250,6 +296,8 @@ Benches are plain ngspice decks in `benches/`, shared by every kit. They take th
 | resarray | ratio_error_pct | 10 uA through the string, each unit's resistance from its taps, the unit furthest from the mean of the units (with its sign) | operating point |
 | tgate | ron_ohm, ron_vin_v | en at VDD, enb at 0, 1 mV across the gate centred on each input voltage from 0 to VDD in 10 mV steps, the greatest resistance and where it lies | DC sweep |
 | pair | vos_mv | the interdigitated pair on a 20 uA tail, drains held at 2/3 VDD, gates at VDD/2; the Vid at which both drain currents are equal, swept over ±100 mV in 50 uV steps | DC sweep |
+| atten | step_error_db, bw_mhz, step_error_db_0 to _3, bw_mhz_0 to _3 | one AC run a step from 1 kHz to 100 GHz at 100 points a decade; the gain is the differential gain at 1 kHz, and the step error is 20 log10(gain 2^step), so it is read against 0, -6.02, -12.04 and -18.06 dB; the bandwidth is the frequency where the gain first falls to 1/sqrt(2) of that gain; step_error_db is the step error of largest magnitude, with its sign, and bw_mhz the least bandwidth; a step whose corner is missing or lies within two decades of 1 kHz prints neither worst figure and fails the run | AC sweep |
+| atten_decide | wrong, loser_peak, winner_peak | the attenuator's outputs into the comparator's inputs, 10 fF on each comparator output, the clock of the vicm bench; at each step, decisions at +1 mV and -1 mV referred to the comparator (±1 mV 2^step at the attenuator's input), each after a full decision of the other sign at 50 mV referred; the input difference and the code change as the clock's falling edge ends; wrong counts the 8 decisions whose loser passes 0.2 VDD or whose winner stays under 0.8 VDD | 10 ps |
 
 The largest time step is the deck parameter `tstep`. For each bench it is the coarsest of 5, 10, 20 and 50 ps at which every figure stays within 1% of a 2 ps run (0.05 mV for a trip point, and the same count of wrong decisions), on the extracted netlist at tt. The energy bench runs one step finer, at 10 ps, because at 20 ps the SG13G2 EDP and PDP sit 0.96% from the 2 ps run, too close to the bound. `python -m surpa.measure.timestep --kit KIT` runs that ladder, and `make checks` runs each bench at its own step against 2 ps on the extracted netlists of both kits. On SKY130, at commit 7039c1b, the next coarser step missed as follows.
 
@@ -263,6 +311,12 @@ The largest time step is the deck parameter `tstep`. For each bench it is the co
 On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and an EDP and PDP 0.96% off for energy. The trip point on the capacitance-only netlist does not move up to 20 ps and moves by 0.009 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` on the comparator of commit b5347ed, on Magic's extraction of the comparator that `make checks` writes.
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
+
+The atten bench exits non-zero without printing `step_error_db` or `bw_mhz` when any step is unread, so `signoff` fails both rows rather than judge three steps. The decision bench changes the input difference right after the clock has fallen, not a quarter period later as the vicm bench does, because the attenuator's source resistance on the comparator's input needs most of the reset phase to settle at ss_cold on SG13G2. With the vicm bench's timing, 6 of the 8 decisions were wrong there on the schematic.
+
+The 10 ps step of the decision bench keeps loser_peak within 0.4% of a 2 ps run (1.3% off at 20 ps), on Magic's extraction of the comparator at tt with the stand-in attenuator of the tests.
+
+`tests/test_atten_bench.py` runs both benches on a stand-in attenuator of ideal resistors and switch resistances written in the test. Each step's gain and its -3 dB frequency 1/(2 pi R_th C) come from the ladder's Thevenin source by hand, and the printed figures must lie within 1% of them. The file also covers a step error just past ±0.1 dB, a bandwidth just under 100 MHz, the worst error and the least bandwidth at either end of the steps, and a step that never falls by 3 dB within the sweep or whose output is open, both of which must fail. The decision bench runs the schematic comparator at tt on SKY130 behind the stand-in and must give no wrong decision, and 8 with the stand-in's outputs swapped.
 
 ## Views
 

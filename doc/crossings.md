@@ -1,0 +1,68 @@
+# Crossing corners
+
+The specification's corners hold every transistor corner at nominal supply with the passives that go with it (high resistance and capacitance at ss, low at ff). A block can also meet the other combinations in silicon, so each block's shortest bench is run once at the crossings outside CI. The crossing corners are the `[[corner]]` tables of `signoff/crossing_corners_<kit>.toml`. `signoff/crossing_<kit>.toml` adds them to the comparator's configuration and `signoff/crossing_primitives_<kit>.toml` to the primitives', and the runs are `signoff sim` on the extracted netlists.
+
+| Corner | Process | Temperature | Supply | Passives |
+| --- | --- | --- | --- | --- |
+| ss_low_passives | ss | 27 °C | nominal | low (SKY130), bcs (SG13G2) |
+| ff_high_passives | ff | 27 °C | nominal | high (SKY130), wcs (SG13G2) |
+| ff_hot_low_supply | ff | 125 °C | 0.9 VDD | low (SKY130), bcs (SG13G2) |
+
+Slow and cold at nominal supply is the specification's own corner ss_cold, and the comparator's stretch rows at 0.9 VDD already run at ss_cold, ss_hot and ff_hot.
+
+## Comparator
+
+The shortest bench is `delay`, at ±1 mV. Each entry gives the slower sign at nominal supply and at 0.9 VDD, against 1.5 ns. At ff_hot_low_supply the corner itself is at 0.9 VDD, so both figures are the same run.
+
+| Kit | Corner | Delay | Delay at 0.9 VDD | Verdict |
+| --- | --- | --- | --- | --- |
+| SKY130 | ss_low_passives | 0.972 ns | 1.689 ns | 0.9 VDD delay missed |
+| SKY130 | ff_high_passives | 0.576 ns | 0.866 ns | met |
+| SKY130 | ff_hot_low_supply | 0.744 ns | 0.744 ns | met |
+| SG13G2 | ss_low_passives | 0.827 ns | 1.224 ns | met |
+| SG13G2 | ff_high_passives | 0.462 ns | 0.584 ns | met |
+| SG13G2 | ff_hot_low_supply | 0.598 ns | 0.598 ns | met |
+
+The SKY130 comparator misses the 0.9 VDD delay at ss_low_passives as it does at ss_cold, where it does not decide at all. That stretch row is already listed in `signoff/pending` as out of reach within the energy row, and this crossing adds its figure there.
+
+## Primitives
+
+Each primitive's bench is its shortest. The mirror and resistor-array rows have limits of ±2% and ±0.5%, and the transmission gate's on-resistance and the pair's offset sigma over 40 mismatch samples have none.
+
+| Kit | Corner | Mirror ratio error | Resistor unit error | Gate on-resistance | Pair offset sigma |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | ss_low_passives | 1.3e-11% | -9.9e-7% | 25.0 kOhm at 0.95 V | 8.24 mV |
+| SKY130 | ff_high_passives | -2.1e-11% | -7.1e-7% | 6.78 kOhm at 0.98 V | 8.22 mV |
+| SKY130 | ff_hot_low_supply | -2.1e-11% | -8.9e-7% | 6.08 kOhm at 0.85 V | 8.21 mV |
+| SG13G2 | ss_low_passives | -0.030% | -1.0e-5% | 11.9 kOhm at 0.60 V | 6.11 mV |
+| SG13G2 | ff_high_passives | -0.031% | -1.2e-5% | 2.84 kOhm at 0.61 V | 6.12 mV |
+| SG13G2 | ff_hot_low_supply | -0.024% | -1.0e-5% | 3.08 kOhm at 0.53 V | 6.12 mV |
+
+Every primitive row with a limit is met at every crossing.
+
+## Attenuator
+
+The shortest bench is `atten`. Each entry gives the worst step error and the least bandwidth over the four steps, against ±0.1 dB and 100 MHz.
+
+| Kit | Corner | Step error | Bandwidth | Verdict |
+| --- | --- | --- | --- | --- |
+| SKY130 | ss_low_passives | -0.0069 dB | 87.6 MHz | bandwidth missed |
+| SKY130 | ff_high_passives | -0.0054 dB | 136.7 MHz | met |
+| SKY130 | ff_hot_low_supply | -0.0067 dB | 125.7 MHz | met |
+| SG13G2 | ss_low_passives | +0.0466 dB | 74.6 MHz | bandwidth missed |
+| SG13G2 | ff_high_passives | +0.0416 dB | 139.7 MHz | met |
+| SG13G2 | ff_hot_low_supply | +0.0472 dB | 140.4 MHz | met |
+
+The bandwidth at ss_low_passives misses for the same reason as at the specification's ss corners: at VDD/2 both devices of each transmission gate run near threshold. Low passives shorten only the ladder's part of the source resistance. The miss is listed in `signoff/pending` with the bandwidth row of each kit.
+
+## Runs
+
+The runs were made on the working tree after commit 0c82e9b, with the attenuator's layout as committed next, one command a bench and corner:
+
+```
+signoff sim signoff/crossing_KIT.toml delay --corner CORNER
+signoff sim signoff/crossing_KIT.toml atten --corner CORNER
+signoff sim signoff/crossing_primitives_KIT.toml BENCH --corner CORNER
+```
+
+where BENCH is mirror, resarray, tgate and pair. The SG13G2 attenuator ran on Magic's RC extraction and every other SG13G2 cell on the own extractor's netlist, as in sign-off.
