@@ -13,7 +13,7 @@ SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigit
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout views datasheet test unit checks signoff characterise optimise clean
+.PHONY: all layout views datasheet test unit checks signoff characterise optimise optimise-atten clean
 
 all: layout
 
@@ -112,6 +112,13 @@ KIT ?= sky130
 optimise: layout
 	$(PYTHON) -m surpa.sizing.search run --kit $(KIT) --trials 100 --seed 1
 	$(PYTHON) -m surpa.sizing.search confirm --kit $(KIT)
+
+# the attenuator's area search of one kit (make optimise-atten KIT=sg13g2), then the best trial's
+# table; not part of make test
+ATTEN_TRIALS ?= 100
+optimise-atten: $(INSTALLED)
+	$(PYTHON) -m surpa.sizing.atten_search run --kit $(KIT) --trials $(ATTEN_TRIALS) --seed 1
+	$(PYTHON) -m surpa.sizing.atten_search best --kit $(KIT)
 
 clean:
 	rm -rf build spec

@@ -240,24 +240,62 @@ Each figure is the worst of the four steps: the step error of largest magnitude 
 
 | Corner | SKY130 step error | SKY130 bandwidth | SG13G2 step error | SG13G2 bandwidth |
 | --- | --- | --- | --- | --- |
-| tt | -0.0060 dB | 113.7 MHz | +0.0439 dB | 112.5 MHz |
-| ss_cold | -0.0056 dB | 54.5 MHz | +0.0411 dB | 48.8 MHz |
-| ss_hot | -0.0053 dB | 108.3 MHz | +0.0421 dB | 101.7 MHz |
-| ff_cold | -0.0072 dB | 141.3 MHz | +0.0460 dB | 133.1 MHz |
-| ff_hot | -0.0067 dB | 162.5 MHz | +0.0472 dB | 160.8 MHz |
-| sf | -0.0061 dB | 134.1 MHz | +0.0439 dB | 107.5 MHz |
-| fs | -0.0061 dB | 96.9 MHz | +0.0439 dB | 119.8 MHz |
+| tt | -0.0060 dB | 113.7 MHz | +0.0006 dB | 214.1 MHz |
+| ss_cold | -0.0056 dB | 54.5 MHz | +0.0006 dB | 100.6 MHz |
+| ss_hot | -0.0053 dB | 108.3 MHz | +0.0006 dB | 194.3 MHz |
+| ff_cold | -0.0072 dB | 141.3 MHz | +0.0006 dB | 252.1 MHz |
+| ff_hot | -0.0067 dB | 162.5 MHz | +0.0006 dB | 304.4 MHz |
+| sf | -0.0061 dB | 134.1 MHz | +0.0006 dB | 186.6 MHz |
+| fs | -0.0061 dB | 96.9 MHz | +0.0006 dB | 243.3 MHz |
 
 | Row | SKY130 | SG13G2 |
 | --- | --- | --- |
-| area with guard rings (atten_area) | 2243.8 um2 | 1875.8 um2 |
+| area with guard rings (atten_area) | 2243.8 um2 (hand sizes) | 2547.3 um2 (search trial 170) |
 | wrong decisions of attenuator and comparator (atten_decision) | 0 at tt, ss_cold and ff_hot | 0 at tt, ss_cold and ff_hot |
 
-The bandwidth misses 100 MHz at ss_cold on both kits, where both devices of each transmission gate run near threshold at VDD/2, and at fs on SKY130. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4. The figures come from `signoff run` of both comparator configurations on the working tree after commit 0c82e9b, with the attenuator as committed next.
+On SKY130 the bandwidth misses 100 MHz at ss_cold, where both devices of each transmission gate run near threshold at VDD/2, and at fs. The SG13G2 sizes from the area search meet it at every corner, with 100.6 MHz at ss_cold. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4. The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree after commit 0c82e9b, with the attenuator as committed in bc7c8ad, and the SG13G2 figures from `signoff run signoff/strongarm_sg13g2.toml` on the working tree after commit 617838b with the searched sizes.
 
-The attenuator is signed off on the extracted netlist with wire resistance on both kits. On SG13G2 that netlist is Magic's RC extraction, not SURPA's own, because the own extractor writes 7561 wire resistors for the two ladders and one atten run takes 210 s on its netlist against 9 s on Magic's. At tt the two netlists give step errors of +0.050 and +0.044 dB and bandwidths of 111.5 and 112.5 MHz (`signoff sim signoff/strongarm_sg13g2.toml atten --corner tt` on each). A ladder has no latch whose offset a handed extractor could move.
+The attenuator is signed off on the extracted netlist with wire resistance on both kits. On SG13G2 that netlist is Magic's RC extraction, not SURPA's own, because the own extractor writes 7561 wire resistors for the two ladders and one atten run takes 210 s on its netlist against 9 s on Magic's. At tt, with the hand sizes, the two netlists give step errors of +0.050 and +0.044 dB and bandwidths of 111.5 and 112.5 MHz (`signoff sim signoff/strongarm_sg13g2.toml atten --corner tt` on each). A ladder has no latch whose offset a handed extractor could move.
 
-The sizes were chosen by hand, with about 10% of bandwidth margin at tt after extraction. The area search of the attenuator is not built yet, and `signoff/pending` lists it. The crossing corners are in `doc/crossings.md`.
+The SKY130 sizes were chosen by hand, with about 10% of bandwidth margin at tt after extraction, and the SG13G2 sizes come from the area search below. The crossing corners are in `doc/crossings.md`.
+
+### Area search
+
+The attenuator's sizes can be searched for the least area in the same way as the comparator's. `surpa.sizing.atten_search` draws the unit resistor's width and length, the gates' nMOS and pMOS finger widths and their finger count with Optuna's TPE sampler (seed 1), and keeps the gates' length and the inverters from the design file. Each trial builds the layout for its bounding-box area and runs `benches/atten.sp` on the schematic at tt, ss_cold and ff_hot, with each corner's process, supply and temperature read from `signoff/strongarm_<kit>.limits.toml`. The resistors stay at their typical models at every corner. A trial whose layout can't be built is infeasible, and a bench run that fails or prints no figures fails the trial.
+
+| Parameter | SKY130 | SG13G2 |
+| --- | --- | --- |
+| resistor width | 0.35, 0.69, 1.41, 2.85 or 5.73 um (the modelled widths) | 0.5 to 6 um |
+| resistor length | 0.55 to 3 um | 0.5 to 3 um |
+| gate nMOS and pMOS finger width | 0.42 to 20 um | 0.3 to 20 um |
+| gate fingers | 2 to 8 | 2 to 8 |
+
+Lengths and widths are drawn on a 10 nm grid. The least SKY130 length is 0.55 um, not the kit's 0.35 um, because Magic flags every shorter unit under poly.1a. A gate of one finger is left out, because the layout has no free gate position for every Metal3 trunk.
+
+The targets hold at every one of the three corners and leave margin for extraction, which costs about 15% of the bandwidth.
+
+| Target | Search | Specification (stretch) |
+| --- | --- | --- |
+| step error, worst of the four steps | within ±0.08 dB | within ±0.1 dB |
+| -3 dB bandwidth into 1 pF, least of the four steps | at least 115 MHz | at least 100 MHz |
+
+You run the search and print the best trial's table with `make optimise-atten KIT=sg13g2`, which runs:
+
+```
+python -m surpa.sizing.atten_search run --kit sg13g2 --trials 100 --seed 1
+python -m surpa.sizing.atten_search best --kit sg13g2
+```
+
+`run` keeps the study in `build/optimise/attenuator_<kit>/study.db` and writes the feasible trials, least area first, to `build/optimise/attenuator_<kit>/ranking.toml`. A second `run` with more trials continues the same study, so delete `study.db` to repeat a run. `best` prints the least-area feasible trial's `[attenuator]` table in the form of the design file, and the design file is edited by hand.
+
+The schematic has no wiring, so its step error stays within 0.002 dB on every trial, and the step target only catches a netlist that is wrong. The sign-off corners ss_cold and ff_hot also move the resistors to their high and low corners, which the search leaves typical.
+
+| Kit | Trials | Feasible | Least area | Bandwidth at ss_cold, schematic | Outcome |
+| --- | --- | --- | --- | --- | --- |
+| SG13G2 | 200 | 117 | 2547.3 um2 (trial 170) | 117.1 MHz | in the design file; 100.6 MHz at ss_cold after extraction |
+| SKY130 | 100 | 55 | 3193.8 um2 (trial 67) | 120.3 MHz | fails drc and lvs as drawn; the hand sizes stay |
+
+On SKY130 every one of the 55 feasible trials takes the widest modelled unit, 5.73 um. The layout of trial 67 fails the kit's rules licon.2, licon.4_a, licon.5, ct.1_b and more, and LVS finds vcm shorted to vss, so the SKY130 attenuator keeps its hand sizes and `signoff/pending` lists the search. The runs are `python -m surpa.sizing.atten_search run --kit KIT --trials N --seed 1 --workers 2` on the working tree after commit 617838b, and `signoff run --only drc,lvs,pex,lef,rebuilt` with each trial's table in the design file.
 
 
 ## Characterisation

@@ -49,11 +49,11 @@ The shortest bench is `atten`. Each entry gives the worst step error and the lea
 | SKY130 | ss_low_passives | -0.0069 dB | 87.6 MHz | bandwidth missed |
 | SKY130 | ff_high_passives | -0.0054 dB | 136.7 MHz | met |
 | SKY130 | ff_hot_low_supply | -0.0067 dB | 125.7 MHz | met |
-| SG13G2 | ss_low_passives | +0.0466 dB | 74.6 MHz | bandwidth missed |
-| SG13G2 | ff_high_passives | +0.0416 dB | 139.7 MHz | met |
-| SG13G2 | ff_hot_low_supply | +0.0472 dB | 140.4 MHz | met |
+| SG13G2 | ss_low_passives | +0.0006 dB | 144.6 MHz | met |
+| SG13G2 | ff_high_passives | +0.0005 dB | 273.7 MHz | met |
+| SG13G2 | ff_hot_low_supply | +0.0006 dB | 259.4 MHz | met |
 
-The bandwidth at ss_low_passives misses for the same reason as at the specification's ss corners: at VDD/2 both devices of each transmission gate run near threshold. Low passives shorten only the ladder's part of the source resistance. The miss is listed in `signoff/pending` with the bandwidth row of each kit.
+On SKY130 the bandwidth at ss_low_passives misses for the same reason as at the specification's ss corners: at VDD/2 both devices of each transmission gate run near threshold with the hand sizes. Low passives shorten only the ladder's part of the source resistance. The miss is listed in `signoff/pending` with the SKY130 bandwidth row. The SG13G2 rows are of the searched sizes (trial 170 of the attenuator's search), run after they were written to the design file.
 
 ## Runs
 
