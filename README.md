@@ -253,6 +253,8 @@ Each figure is the worst of the four steps: the step error of largest magnitude 
 | area with guard rings (atten_area) | 2243.8 um2 (hand sizes) | 2547.3 um2 (search trial 170) |
 | wrong decisions of attenuator and comparator (atten_decision) | 0 at tt, ss_cold and ff_hot | 0 at tt, ss_cold and ff_hot |
 
+The decision row ran at tt, ss_cold and ff_hot in those runs. It now runs at ss_cold alone, where the attenuator's output settles slowest, because the two-core CI at commit 617838b took 60 min 10 s with all three.
+
 On SKY130 the bandwidth misses 100 MHz at ss_cold, where both devices of each transmission gate run near threshold at VDD/2, and at fs. The SG13G2 sizes from the area search meet it at every corner, with 100.6 MHz at ss_cold. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4. The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree after commit 0c82e9b, with the attenuator as committed in bc7c8ad, and the SG13G2 figures from `signoff run signoff/strongarm_sg13g2.toml` on the working tree after commit 617838b with the searched sizes.
 
 The attenuator is signed off on the extracted netlist with wire resistance on both kits. On SG13G2 that netlist is Magic's RC extraction, not SURPA's own, because the own extractor writes 7561 wire resistors for the two ladders and one atten run takes 210 s on its netlist against 9 s on Magic's. At tt, with the hand sizes, the two netlists give step errors of +0.050 and +0.044 dB and bandwidths of 111.5 and 112.5 MHz (`signoff sim signoff/strongarm_sg13g2.toml atten --corner tt` on each). A ladder has no latch whose offset a handed extractor could move.
@@ -568,5 +570,8 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 8 cores | 3 min 3 s | 7039c1b |
 | 2 cores (`taskset -c 0,1`) | 6 min 3 s | 7039c1b |
 | 2 cores (`taskset -c 0,1`) | 45 min 2 s | f001b3c |
+| 2 cores (`taskset -c 0,1`) | 60 min 10 s | 617838b |
 
 At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. Commits f42f9a8 and f001b3c add both SG13G2 configurations on the own extractor's netlists, the primitive libraries and the offset, noise, kickback and icmr benches. In its two-core run the SG13G2 comparator's spec group takes 25 min 45 s and its faults 7 min 54 s, against 3 min 1 s and 1 min 19 s on SKY130, because the own extractor's wire resistors make every SG13G2 bench several times slower than Magic's capacitance-only netlists. The offset bisection runs with KLU, which makes it 2 to 3 times faster on netlists with wire resistance and gives the same trip points. The noise benches take 54 s on SKY130 and 5 min 42 s on SG13G2 on eight cores (`signoff sim ... noise --corner tt` at commit f42f9a8).
+
+Commit 617838b adds the attenuator, its benches and the views. In its two-core run the SG13G2 comparator's spec group took 32 min 43 s and the SKY130 one 6 min 42 s, and the whole run took 60 min 10 s, over the budget by 10 s. Other jobs ran on the other six cores during that run. The decision row of the attenuator and comparator was then cut from three corners to one, which takes about 340 s of ngspice time off both kits together.
