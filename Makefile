@@ -7,8 +7,8 @@ KITS = sky130 sg13g2
 BLOCKS = strongarm attenuator
 CONFIGS = $(foreach kit,$(KITS),signoff/strongarm_$(kit).toml signoff/primitives_$(kit).toml)
 EXTRACTED = build/extracted
-SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror interdigitated_pair common_centroid_pair \
-	cross_coupled_pair current_mirror transmission_gate resistor_array guard_ring
+SG13G2_CELLS = strongarm strongarm_hand strongarm_rc strongarm_mirror attenuator interdigitated_pair \
+	common_centroid_pair cross_coupled_pair current_mirror transmission_gate resistor_array guard_ring
 
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -66,8 +66,9 @@ unit: $(INSTALLED)
 
 # own checks on the built views: a pair ring of its own around every pair, the own IHP latch-up
 # and wide-metal rules on every SG13G2 layout, mirror symmetry of the extracted netlists, the RC
-# offset over the layout and its mirror image, each bench's time step, and the noise bench's
-# sampled reset noise on node p against kT/C
+# offset over the layout and its mirror image, the reduced own extraction against the whole one,
+# the resistor array's row on its own netlist, which signoff refuses, each bench's time step, and
+# the noise bench's sampled reset noise on node p against kT/C
 checks: layout
 	for kit in $(KITS); do \
 		for cell in strongarm strongarm_hand interdigitated_pair common_centroid_pair; do \
@@ -85,6 +86,9 @@ checks: layout
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/interdigitated_pair.spice --pair da:db --limit-af 5
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/common_centroid_pair.spice --pair da:db --pair ga:gb --limit-af 5
 	$(PYTHON) -m surpa.measure.rc_offset $(EXTRACTED)/strongarm_rc.spice $(EXTRACTED)/strongarm_mirror.spice
+	$(PYTHON) -m surpa.measure.reduction --work build/reduction
+	$(PYTHON) -m surpa.measure.standin signoff/primitives_sg13g2.toml resarray_ratio resistor_array \
+		build/sg13g2/extracted/resistor_array.spice --work build/standin
 	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py tests/test_mismatch.py
 
 # every configuration runs whole, and the target fails when any run fails; the comparator's

@@ -444,6 +444,24 @@ def noise_densities(path, transistors, gm):
     return kit_density, model_density
 
 
+def density_ratio(kit_density, model_density):
+    """The model's input-referred density over the kit's; raise where it lies outside 1 +- CHECK_TOLERANCE."""
+    ratio = model_density / kit_density
+    if abs(ratio - 1) > CHECK_TOLERANCE:
+        raise NoiseBenchError(f"the 4 k T gamma gm model's input-referred density is {ratio:.3f} times the kit's .noise, "
+                              f"outside 1 +- {CHECK_TOLERANCE:g}")
+    return ratio
+
+
+def ktc_ratio(samples, kt, capacitance, band_factor):
+    """The variance of the reset SAMPLES of p over kT/C less the held samples' band; raise where it lies outside
+    1 +- KTC_TOLERANCE."""
+    ratio = float(np.var(samples, ddof=1)) / (kt / capacitance * band_factor)
+    if abs(ratio - 1) > KTC_TOLERANCE:
+        raise NoiseBenchError(f"the sampled reset noise on p is {ratio:.3f} times kT/C, outside 1 +- {KTC_TOLERANCE:g}")
+    return ratio
+
+
 def environment():
     """signoff's settings for a command bench."""
     values = {}
@@ -506,13 +524,9 @@ def measure(header, netlist, work, vdd, temp, cell="strongarm", step=NOISE_STEP,
             raise NoiseBenchError(f"trip point from {trip_bench.name}: {error}") from None
     print(f"trip point with noise off {trip_mv:+.4f} mV ({trip_bench.name})", flush=True)
 
-    ratio = model_density / kit_density
     figures = {"trip_mv": trip_mv, "preamp_ps": (end - start) * 1e12, "hold_v": hold_v,
                "inoise_kit_nv": math.sqrt(kit_density) * 1e9, "inoise_model_nv": math.sqrt(model_density) * 1e9,
-               "noise_density_ratio": ratio}
-    if abs(ratio - 1) > CHECK_TOLERANCE:
-        raise NoiseBenchError(f"the 4 k T gamma gm model's input-referred density is {ratio:.3f} times the kit's .noise, "
-                              f"outside 1 +- {CHECK_TOLERANCE:g}")
+               "noise_density_ratio": density_ratio(kit_density, model_density)}
 
     # noise sources: gm while the clock is high, the node's conductance through its reset switches while it is low
     sources = {}
@@ -552,11 +566,9 @@ def measure(header, netlist, work, vdd, temp, cell="strongarm", step=NOISE_STEP,
 
     # sampled reset noise on p against kT/C, less what the band of the held samples drops
     band_factor = sampling_factor(step, capacitance["p"] / conductance["p"])
-    ktc_ratio = float(np.var(np.concatenate(reset_samples), ddof=1)) / (kt / capacitance["p"] * band_factor)
     figures.update({"reset_cp_ff": capacitance["p"] * 1e15, "reset_rp_kohm": 1e-3 / conductance["p"],
-                    "ktc_band_factor": band_factor, "ktc_ratio": ktc_ratio})
-    if abs(ktc_ratio - 1) > KTC_TOLERANCE:
-        raise NoiseBenchError(f"the sampled reset noise on p is {ktc_ratio:.3f} times kT/C, outside 1 +- {KTC_TOLERANCE:g}")
+                    "ktc_band_factor": band_factor,
+                    "ktc_ratio": ktc_ratio(np.concatenate(reset_samples), kt, capacitance["p"], band_factor)})
 
     found = erf_fit.fit(vid_mv, highs, [decisions] * points)
     figures.update({"mean_mv": found.mean_mv, "mean_error_mv": found.mean_error_mv, "sigma_error_mv": found.sigma_error_mv,

@@ -12,7 +12,7 @@ import pytest
 from scipy.special import ellipk
 
 from surpa.extract import itf
-from surpa.extract.extractor import ExtractionError, default_itf, extract
+from surpa.extract.extractor import COUPLING_UM, SEGMENT_UM, ExtractionError, default_itf, extract, reduced
 from surpa.extract.layout import deck_layers
 
 ROOT = Path(__file__).parents[1]
@@ -154,7 +154,7 @@ def test_formulas_agree_with_a_field_solution():
 def test_metal1_line_resistance(tmp_path):
     width, length = 0.5, 100.0
     gds, spice = draw(tmp_path, "line", [("metal1_drw", (0, 0, length, width))], [("metal1_text", "a", 0.1, 0.25)], ["a"])
-    extraction = extract(gds, "line", spice)
+    extraction = extract(gds, "line", spice, reduce=False)
     ends = [extraction.node_at("metal1_con", x, width / 2) for x in (0.01, length - 0.01)]
     hand = METAL1_SHEET * length / width
     print(f"Metal1 {width} x {length} um between {ends[0]} and {ends[1]}:")
@@ -164,7 +164,7 @@ def test_metal1_line_resistance(tmp_path):
 def test_doubled_sheet_resistance_is_caught(tmp_path):
     width, length = 0.5, 100.0
     gds, spice = draw(tmp_path, "line", [("metal1_drw", (0, 0, length, width))], [("metal1_text", "a", 0.1, 0.25)], ["a"])
-    extraction = extract(gds, "line", spice, itf_path=kit_itf_with(tmp_path, "RPSQ=0.110", "RPSQ=0.220"))
+    extraction = extract(gds, "line", spice, itf_path=kit_itf_with(tmp_path, "RPSQ=0.110", "RPSQ=0.220"), reduce=False)
     ends = [extraction.node_at("metal1_con", x, width / 2) for x in (0.01, length - 0.01)]
     print("Metal1 line with the ITF's sheet resistance doubled:")
     assert not within(resistance(extraction, *ends), METAL1_SHEET * length / width, RESISTANCE_TOLERANCE)
@@ -184,7 +184,7 @@ def test_via_chain_resistance(tmp_path):
     shapes.append(("metal2_drw", (-0.25, -strap / 2, 0.25, strap / 2)))
     shapes.append(("metal2_drw", ((cuts - 1) * pitch - 0.25, -strap / 2, (cuts - 1) * pitch + 0.25, strap / 2)))
     gds, spice = draw(tmp_path, "chain", shapes, [("metal2_text", "a", 0, 0)], ["a"])
-    extraction = extract(gds, "chain", spice)
+    extraction = extract(gds, "chain", spice, reduce=False)
     ends = [extraction.node_at("metal2_con", x, 0) for x in (0, (cuts - 1) * pitch)]
 
     # every cut, and the straps between cut centres
@@ -193,6 +193,27 @@ def test_via_chain_resistance(tmp_path):
     hand = cuts * VIA1_OHMS + (metal1_straps * METAL1_SHEET + metal2_straps * METAL2_SHEET) * pitch / strap
     print(f"{cuts} Via1 cuts, {metal1_straps} Metal1 and {metal2_straps} Metal2 straps:")
     assert within(resistance(extraction, *ends), hand, RESISTANCE_TOLERANCE)
+
+
+# the cut and coupling limits
+
+@pytest.mark.parametrize("length, pieces", [(SEGMENT_UM * 0.99, 1), (SEGMENT_UM * 1.01, 2)])
+def test_wire_just_past_the_longest_piece_is_cut(tmp_path, length, pieces):
+    gds, spice = draw(tmp_path, "line", [("metal1_drw", (0, 0, length, 0.3))], [("metal1_text", "a", 0.1, 0.15)], ["a"])
+    extraction = extract(gds, "line", spice, reduce=False)
+    print(f"Metal1 line {length:.3f} um: {len(extraction.resistors)} resistors")
+    assert len(extraction.resistors) == pieces - 1
+
+
+@pytest.mark.parametrize("spacing, coupled", [(COUPLING_UM * 0.995, True), (COUPLING_UM * 1.005, False)])
+def test_lines_just_past_the_coupling_distance_do_not_couple(tmp_path, spacing, coupled):
+    width = 0.3
+    gds, spice = draw(tmp_path, "pair", [("metal2_drw", (0, 0, 5, width)),
+                                         ("metal2_drw", (0, width + spacing, 5, 2 * width + spacing))],
+                      [("metal2_text", "a", 0.5, width / 2), ("metal2_text", "b", 0.5, 1.5 * width + spacing)], ["a", "b"])
+    coupling = capacitance_between(extract(gds, "pair", spice), "a", "b")
+    print(f"Metal2 lines {spacing:.3f} um apart: {coupling:.4f} fF between them")
+    assert (coupling > 0) is coupled
 
 
 # missing and garbled inputs
@@ -408,6 +429,35 @@ def test_mirror_image_extracts_to_equal_values(comparator):
         sorted((device.name, device.model) for device in mirror.devices)
 
 
+# the reduced network against the whole one
+
+def test_reduction_keeps_the_comparator_between_its_terminals(tmp_path):
+    """Terminal-to-terminal resistance of every net piece, net-pair capacitance, ports and devices."""
+    from surpa import design, kit as kits
+    from surpa.blocks import strongarm
+    from test_reduce import effective_resistances, net_pair_capacitance
+
+    design_file = ROOT / "designs" / "strongarm_sg13g2.toml"
+    _, cells = design.load(design_file)
+    kit = kits.load("sg13g2")
+    gds, spice = tmp_path / "strongarm.gds", tmp_path / "strongarm.spice"
+    strongarm.layout(kit, cells["strongarm"], "strongarm").owner.write(str(gds))
+    spice.write_text(strongarm.netlist(kit, cells["strongarm"], "strongarm", design_file=str(design_file)))
+    whole = extract(gds, "strongarm", spice, reduce=False)
+    small = reduced(whole)
+    print(f"{len(whole.resistors)} resistors and {len(whole.capacitors)} capacitors reduced to "
+          f"{len(small.resistors)} and {len(small.capacitors)}")
+
+    terminals = {node for device in whole.devices for node in device.nodes} | set(whole.ports)
+    before = effective_resistances(whole.resistors, terminals & whole.nodes())
+    after = effective_resistances(small.resistors, terminals & whole.nodes())
+    print(f"{len(before)} terminal pairs joined by wire")
+    assert len(before) > 100 and after == pytest.approx(before, rel=1e-9)
+    assert net_pair_capacitance(small.capacitors) == pytest.approx(net_pair_capacitance(whole.capacitors), rel=1e-9)
+    assert small.ports == whole.ports and small.devices == whole.devices
+    assert small.unreduced == (len(whole.resistors), len(whole.capacitors), len(whole.nodes()))
+
+
 def test_kit_deck_finds_the_same_devices(tmp_path):
     """The kit's own LVS deck, run in batch, extracts the comparator to the same netlist as the own derivations."""
     from surpa.extract import layout as own
@@ -491,7 +541,7 @@ def test_mirror_trip_points_agree(tmp_path):
 # capacitance of the mirror nets in the signed-off netlist
 
 @pytest.mark.extracted
-@pytest.mark.xfail(strict=True, reason="listed miss: the own extraction puts 14 aF more on xp than on xq at the latch's "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the own extraction puts 14 aF more on xp than on xq at the latch's "
                    "double crossovers, where the two nets' Metal3 pieces lie over different layers; Magic's capacitance "
                    "extraction of the same layout reads 0.7 aF")
 def test_own_netlist_holds_mirror_nets_within_5_af():

@@ -192,3 +192,28 @@ def test_parallel_runs_return_output_or_error(tmp_path):
     print(results["bad"])
     assert figure(results["good"], "level") == pytest.approx(1.0)
     assert isinstance(results["bad"], SimulationError)
+
+
+# passive corners
+
+def test_sg13g2_header_takes_the_passive_corners():
+    header = ngspice.model_header("sg13g2", -40, "ss", passives={"res": "wcs", "cap": "wcs", "hbt": "wcs"})
+    print(header)
+    for section in ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"):
+        assert f" {section}\n" in header
+
+
+def test_sg13g2_header_keeps_typical_passives_by_default():
+    header = ngspice.model_header("sg13g2", 27, "sf")
+    for section in ("res_typ", "cap_typ", "hbt_typ", "dio_tt"):
+        assert f" {section}\n" in header
+
+
+@pytest.mark.parametrize("kit, passives, message", [
+    ("sg13g2", {"res": "slow"}, "typ, wcs or bcs"),
+    ("sg13g2", {"ind": "wcs"}, "res, cap and hbt"),
+    ("sky130", {"res": "wcs"}, "no passive corners"),
+])
+def test_passive_corner_that_the_kit_lacks_fails(kit, passives, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.model_header(kit, 27, "tt", passives=passives)

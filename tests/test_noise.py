@@ -307,6 +307,34 @@ def test_missing_noise_run_fails(tmp_path):
         noise.noise_densities(tmp_path / "noise.raw", [], {})
 
 
+# bounds of the two cross-checks
+
+@pytest.mark.parametrize("ratio, inside", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_density_ratio_against_its_bound(ratio, inside):
+    kit = 2.5e-17
+    print(f"model density {ratio} times the kit's: expecting {'a pass' if inside else 'a failure'}")
+    if inside:
+        assert noise.density_ratio(kit, kit * ratio) == pytest.approx(ratio, rel=1e-12)
+    else:
+        with pytest.raises(NoiseBenchError, match=rf"{ratio:.3f} times the kit's \.noise, outside 1 \+- 0.2"):
+            noise.density_ratio(kit, kit * ratio)
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_ktc_ratio_against_its_bound(ratio, inside):
+    # scale samples of p to RATIO times kT/C on 8.66 fF, less the band of 20 ps samples
+    capacitance, band_factor = 8.66e-15, 0.99455
+    drawn = np.random.default_rng(5).normal(0, 1, 200)
+    samples = drawn / np.std(drawn, ddof=1) * np.sqrt(ratio * KT / capacitance * band_factor)
+    print(f"reset variance {np.var(samples, ddof=1):.4g} V^2 against {KT / capacitance * band_factor:.4g} V^2: "
+          f"expecting {'a pass' if inside else 'a failure'}")
+    if inside:
+        assert noise.ktc_ratio(samples, KT, capacitance, band_factor) == pytest.approx(ratio, rel=1e-12)
+    else:
+        with pytest.raises(NoiseBenchError, match=rf"{ratio:.3f} times kT/C, outside 1 \+- 0.2"):
+            noise.ktc_ratio(samples, KT, capacitance, band_factor)
+
+
 # the command
 
 def test_command_outside_signoff_fails(monkeypatch, capsys):

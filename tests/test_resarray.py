@@ -235,9 +235,15 @@ def test_garbled_figure_fails():
         ngspice.figure("ratio_error = 0.1\n", "ratio_error_pct")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the kit's KLayout deck has no poly.9 check, so only the kit "
-                   "module holds the spacing between resistor bodies")
+# A missing or empty deck must fail outright, because under xfail it would pass as the listed miss.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the kit's KLayout deck has no poly.9 "
+                   "check, so only the kit module holds the spacing between resistor bodies")
 def test_kit_deck_checks_the_resistor_spacing():
     deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     print(f"reading {deck}")
-    assert re.search(r"poly\.9\b", deck.read_text())
+    if not deck.is_file():
+        pytest.fail(f"{deck} is missing, so the deck's rules can't be read")
+    rules = deck.read_text()
+    if not re.search(r"\bpoly\.\d", rules):
+        pytest.fail(f"{deck} names no poly rule at all, so it is no rule deck of the kit")
+    assert re.search(r"poly\.9\b", rules)

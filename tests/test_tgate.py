@@ -20,8 +20,6 @@ CASES = Path(__file__).parent / "cases" / "tgate"
 PORTS = ["a", "b", "en", "enb", "vdd", "vss"]
 REFERENCE = {"wn_um": 1.0, "wp_um": 2.0, "l_um": 0.15, "fingers": 1}
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def _devices(spice):
     return [line.split() for line in spice.splitlines() if line.startswith("X")]
@@ -31,9 +29,14 @@ def _region(cell, layer):
     return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*KIT.LAYERS[layer]))).merged()
 
 
+def _run(deck, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the bench can't run"
+    return ngspice.run(deck, folder)
+
+
 def _bench(case, folder):
     deck = bench_deck(BENCH, "transmission_gate", CASES / f"{case}.spice", None)
-    output = ngspice.run(deck, folder)
+    output = _run(deck, folder)
     print(f"{case}: ron_ohm = {figure(output, 'ron_ohm')}, ron_vin_v = {figure(output, 'ron_vin_v')}")
     return output
 
@@ -116,7 +119,6 @@ def test_well_holds_the_pmos_and_its_tap_and_keeps_clear_of_the_ring(fingers):
     assert well.enclosing_check(pmos, KIT.rule("difftap.8")).is_empty()
 
 
-@needs_ngspice
 def test_bench_sweeps_at_least_19_input_voltages(tmp_path):
     output = _bench("peak_low", tmp_path)
     rows = int(re.search(r"No\. of Data Rows\s*:\s*(\d+)", output).group(1))
@@ -126,7 +128,6 @@ def test_bench_sweeps_at_least_19_input_voltages(tmp_path):
 
 # peak resistance and where it lies, worked out by hand from each case's expression at
 # 0 V, VDD/2 and VDD; ngspice's default reltol of 1e-3 bounds the current it reports
-@needs_ngspice
 @pytest.mark.parametrize("case, ron_ohm, vin_v", [
     ("peak_low", 1500, 0.0),
     ("peak_high", 1800, 1.8),
@@ -138,16 +139,14 @@ def test_bench_finds_the_known_peak_of_ideal_resistors(tmp_path, case, ron_ohm, 
     assert figure(output, "ron_vin_v") == pytest.approx(vin_v, abs=1e-6)
 
 
-@needs_ngspice
 def test_bench_drives_en_high_and_enb_low(tmp_path):
     output = _bench("enable_gated", tmp_path)
     assert figure(output, "ron_ohm") == pytest.approx(1200, rel=1e-3)
 
 
-@needs_ngspice
 def test_gate_that_never_conducts_prints_no_figure(tmp_path):
     deck = bench_deck(BENCH, "transmission_gate", CASES / "open.spice", None)
-    output = ngspice.run(deck, tmp_path)
+    output = _run(deck, tmp_path)
     print([line for line in output.splitlines() if "rror" in line][:2])
     with pytest.raises(SimulationError, match="printed no ron_ohm"):
         figure(output, "ron_ohm")

@@ -1,5 +1,6 @@
 """SURPA's own SG13G2 wire R and C extractor."""
 
+import dataclasses
 import os
 import re
 from collections import defaultdict
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from surpa.extract import capacitance, itf, layout, schematic
+from surpa.extract import capacitance, itf, layout, reduce as reduction, schematic
 from surpa.extract.network import (SCALE, SHORT, WIRE_LAYERS, Network, NetworkError, boxes, cut_layers,
                                    layer_conductor, link_cut, link_tiles, overlaps, pieces)
 from surpa.extract.schematic import DEVICE_TERMINALS, MODELS
@@ -54,16 +55,25 @@ class Extraction:
     notes: list = field(default_factory=list)
     network: Network = None
     node_names: list = None   # of every network node
+    unreduced: tuple = None   # (resistors, capacitors, nodes) before the reduction, where there was one
 
     def total_capacitance(self):
         return sum(farads for *_, farads in self.capacitors)
+
+    def nodes(self):
+        """Every node that an element of the netlist touches."""
+        found = {node for device in self.devices for node in device.nodes}
+        return found | {node for a, b, _ in self.resistors + self.capacitors for node in (a, b)}
 
     def node_at(self, layer, x_um, y_um, dbu=0.001):
         """The name of the node whose piece of LAYER (a deck name such as metal1_con) holds the point."""
         x, y = x_um / dbu * SCALE, y_um / dbu * SCALE
         for x0, y0, x1, y1, node, on, _ in self.network.rectangles:
             if on == layer and x0 <= x <= x1 and y0 <= y <= y1:
-                return self.node_names[node]
+                name = self.node_names[node]
+                if self.unreduced and name not in self.nodes():
+                    raise ExtractionError(f"the node {name} at ({x_um:g}, {y_um:g}) um was removed by the reduction")
+                return name
         raise ExtractionError(f"no piece of {layer} at ({x_um:g}, {y_um:g}) um")
 
 
@@ -74,15 +84,32 @@ def default_itf():
     return Path(root) / ITF
 
 
-def extract(gds, cell, schematic_path, itf_path=None, segment_um=SEGMENT_UM, coupling_um=COUPLING_UM):
-    """Extract CELL of GDS against the schematic, with wire R and C from the ITF's layer stack."""
+def extract(gds, cell, schematic_path, itf_path=None, segment_um=SEGMENT_UM, coupling_um=COUPLING_UM, reduce=True):
+    """Extract CELL of GDS against the schematic, with wire R and C from the ITF's layer stack.
+
+    With REDUCE, every node but the ports, the device terminals, the nodes with more than eight
+    resistors and the branch points of wide regions is removed by the star-mesh transform
+    (surpa.extract.reduce).
+    """
     try:
         stack = itf.read(itf_path or default_itf())
         found = layout.extract(gds, cell)
         wanted = schematic.read(schematic_path, cell)
-        return _Builder(stack, found, wanted, segment_um, coupling_um).extraction()
-    except (itf.ItfError, layout.LayoutError, schematic.SchematicError, NetworkError) as error:
+        extraction = _Builder(stack, found, wanted, segment_um, coupling_um).extraction()
+        return reduced(extraction) if reduce else extraction
+    except (itf.ItfError, layout.LayoutError, schematic.SchematicError, NetworkError,
+            reduction.ReductionError) as error:
         raise ExtractionError(str(error)) from None
+
+
+def reduced(extraction):
+    """The extraction with its network reduced to the nodes that surpa.extract.reduce keeps."""
+    present = extraction.nodes()
+    terminals = {node for device in extraction.devices for node in device.nodes}
+    terminals |= {port for port in extraction.ports if port in present}
+    result = reduction.reduce(extraction.resistors, extraction.capacitors, terminals)
+    before = (len(extraction.resistors), len(extraction.capacitors), result.nodes_before)
+    return dataclasses.replace(extraction, resistors=result.resistors, capacitors=result.capacitors, unreduced=before)
 
 
 def _box(box):

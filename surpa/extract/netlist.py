@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from surpa.extract.reduce import MOST_CONNECTIONS
+
 
 def text(extraction, segment_um, coupling_um):
     """The flat subcircuit of the extraction, headed by where its parasitics come from."""
@@ -11,6 +13,11 @@ def text(extraction, segment_um, coupling_um):
         f"* wires cut every {segment_um:g} um at most, lateral coupling within {coupling_um:g} um, "
         f"substrate capacitance to {extraction.substrate}",
     ]
+    if extraction.unreduced:
+        resistors, capacitors, nodes = extraction.unreduced
+        lines.append(f"* network reduced by the star-mesh transform to the ports, the device terminals, the nodes "
+                     f"with more than {MOST_CONNECTIONS} resistors and the branch points of wide regions: "
+                     f"{resistors} resistors, {capacitors} capacitors and {nodes} nodes before")
     lines += [f"* note: {note}" for note in extraction.notes]
     lines.append(f".subckt {extraction.cell} {' '.join(extraction.ports)}")
     for device in extraction.devices:

@@ -22,8 +22,8 @@ MODELS = {
         "osdi": [f"{SG13G2_MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")],
         "libraries": [(f"{SG13G2_MODELS}/models/{library}", section) for library, section in (
             ("cornerMOSlv.lib", "mos_{process}{mismatch}"), ("cornerMOShv.lib", "mos_{process}"),
-            ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
-            ("cornerDIO.lib", "dio_tt"))],
+            ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"),
+            ("cornerDIO.lib", "dio_{diode}"))],
         "includes": [f"{SG13G2_MODELS}/models/sg13g2_bondpad.lib"],
         "mismatch": "_mismatch",
     },
@@ -35,9 +35,10 @@ class SimulationError(RuntimeError):
     """A run that could not start, or whose output can't be read."""
 
 
-def model_header(kit_name, temp=27, process="tt", mismatch=False):
+def model_header(kit_name, temp=27, process="tt", mismatch=False, passives=None):
     """The lines that load a kit's transistor models of PROCESS at TEMP in Celsius, with their
-    mismatch sections where MISMATCH is set; passives stay typical."""
+    mismatch sections where MISMATCH is set. Passives stay typical unless PASSIVES gives the
+    corner of res, cap and hbt (SG13G2: typ, wcs or bcs); diodes follow a slow or fast process."""
     if kit_name not in MODELS:
         raise SimulationError(f"no models known for kit '{kit_name}'")
     if process not in PROCESSES:
@@ -62,7 +63,15 @@ def model_header(kit_name, temp=27, process="tt", mismatch=False):
 
     # corner libraries at the process's sections
     suffix = models["mismatch"] if mismatch else ""
-    lines += [f".lib {located('model library', name)} {section.format(process=process, mismatch=suffix)}"
+    corners = {"res": "typ", "cap": "typ", "hbt": "typ", **(passives or {})}
+    unknown = set(corners) - {"res", "cap", "hbt"}
+    if unknown or not all(value in ("typ", "wcs", "bcs") for value in corners.values()):
+        raise SimulationError(f"passive corners {passives} are not res, cap and hbt at typ, wcs or bcs")
+    if any(value != "typ" for value in corners.values()) and not any("{res}" in section for _, section in models["libraries"]):
+        raise SimulationError(f"kit '{kit_name}' has no passive corners to set")
+    diode = process if process in ("ss", "ff") else "tt"
+    lines += [f".lib {located('model library', name)} "
+              f"{section.format(process=process, mismatch=suffix, diode=diode, **corners)}"
               for name, section in models["libraries"]]
     lines += [f".include {located('model file', name)}" for name in models["includes"]]
     lines.append(f".temp {temp}")
