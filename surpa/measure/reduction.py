@@ -172,6 +172,13 @@ def attenuator_runs(netlists, work, vdd, workers):
 def noise_runs(netlists, work, vdd, temp=27):
     """The kit's input-referred .noise density in the check band, both networks held at the whole one's bias."""
     bench = load_noise_bench()
+    try:
+        return _noise_runs(bench, netlists, work, vdd, temp)
+    except bench.NoiseBenchError as error:
+        raise ReductionCheckError(f"noise: {error}") from None
+
+
+def _noise_runs(bench, netlists, work, vdd, temp):
     header = work / "header.spice"
     header.write_text(ngspice.model_header(KIT, temp, "tt"))
     ports, transistors = bench.read_cell(netlists[0].read_text(), "strongarm")
@@ -205,12 +212,7 @@ def measure(work, workers=None, build=BUILD):
     vdd = kits.load(KIT).VDD
     found = comparator_runs(paths["strongarm"], work, vdd, workers)
     found += attenuator_runs(paths["attenuator"], work, vdd, workers)
-    try:
-        found += noise_runs(paths["strongarm"], work, vdd)
-    except Exception as error:
-        if type(error).__name__ != "NoiseBenchError":
-            raise
-        raise ReductionCheckError(f"noise: {error}") from None
+    found += noise_runs(paths["strongarm"], work, vdd)
     return found
 
 
