@@ -15,11 +15,10 @@ Vinn inn 0 dc {vdd*vicm_frac}
 Cloadp outp 0 10f
 Cloadn outn 0 10f
 
-* KLU solves the netlists with wire resistance 2 to 3 times faster than the default
-* solver and gives the same trip points to the last printed digit on both kits
-* (SG13G2 own extraction at 0.5 and 0.8 VDD, SKY130 C and RC extraction); the
-* other benches keep the default solver, because KLU stops the vicm deck's first
-* time point on SG13G2
+* KLU bisects the netlists with wire resistance 2.3 to 3.1 times faster than the
+* default solver, at the same trip points. The runs were signoff sim of the offset
+* rows at tt on the own SG13G2 extraction and the SKY130 RC offset check of make
+* checks, at commit f42f9a8 without this line and at f001b3c, which adds it.
 .options klu
 
 .csparam vdd={vdd}

@@ -71,7 +71,7 @@ Every distance that the block and primitive code draw with comes from the kit mo
 
 Sign-off simulates the netlist that Magic extracts with capacitance only (`parasitics = "c"`), because Magic's RC extraction is handed. Extracted with wire resistance, the layout's trip point with no mismatch at tt reads +0.279 mV at Vicm 0.5 VDD and +2.568 mV at 0.8 VDD. Its mirror image about the axis, which is the same circuit, reads -0.270 and -2.486 mV. The offset follows the side of the layout, so only half the sum (+0.005 and +0.041 mV) comes from the drawing, and half the difference (0.275 and 2.527 mV) is the extractor's. An exact mirror layout can't cancel a handed extractor. With `parasitics = "rc"` on `strongarm`, the decision row fails in 16 of its 28 runs, at 0.7 and 0.8 VDD at every corner and at 0.6 VDD at sf and ff_hot, and the spec group takes 40 s against 9 s with capacitance only. The trip points come from `python -m surpa.measure.rc_offset ... --time-step 2p`, and the decision runs from `signoff run --only spec` on a copy of commit 7039c1b with that one line added.
 
-Those figures are of the hand-chosen sizes before the area search (220.2 um2). The layout of the search's trial 86 reads +0.099 and +0.392 mV, and its mirror image -0.111 and -0.670 mV (`designs/strongarm_sky130.confirm.md`).
+Those figures are of the hand sizing before the area search (220.2 um2). With the search's trial 86, `python -m surpa.measure.rc_offset` in `make checks` at commit df17822 reads +0.099 and +0.392 mV on the layout and -0.111 and -0.670 mV on its mirror image.
 
 Wire resistance is therefore checked by an own measurement of the figure itself. `make checks` extracts `strongarm_rc` and `strongarm_mirror` with resistance, bisects the trip point of each with no mismatch at Vicm 0.5 and 0.8 VDD at tt (four ngspice runs in parallel, one thread each, `benches/offset.sp` at 0.01 mV), and requires half the sum to lie within ±0.3 mV, the bound of the stretch row offset_systematic. Half the difference is printed as the extractor's handedness, with no limit. A comparison of the mirror nets' resistances can't stand in for this check, because the offset comes from where the extractor hangs capacitance along the resistor network.
 
@@ -95,7 +95,7 @@ The sizes are in `designs/strongarm_sky130.toml`, from the area search (see Sizi
 | p against q, xp against xq | 5 aF | 0.35 aF, 1.93 aF | extracted netlist |
 | RC offset, half the sum over the layout and its mirror image | ±0.3 mV | -0.006 mV, -0.139 mV | Vicm 0.5 and 0.8 VDD, tt |
 
-The figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree that became the commit with these sizes, the RC offset from the search's confirmation run (`designs/strongarm_sky130.confirm.md`), and the mirror nets' capacitance from `signoff extract` and `python -m surpa.measure.symmetry` as `make checks` runs them. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822, and the mirror nets' capacitance and the RC offset from the `signoff extract`, `python -m surpa.measure.symmetry` and `python -m surpa.measure.rc_offset` lines of `make checks` at the same commit. The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Sizing
 
@@ -108,7 +108,7 @@ Each design file holds two sizings of the comparator. `[strongarm]` is the signe
 | hand baseline | `python -m surpa.sizing.hand --kit KIT` | `[strongarm_hand]` in `designs/strongarm_<kit>.toml` |
 | area search and its confirmation | `make optimise KIT=sky130` | `build/optimise/<kit>/ranking.toml`, `designs/strongarm_<kit>.confirm.md` |
 
-The delay model is the constant-gm, velocity-saturation device of the reference thesis (section 4.5.1, equations 4.23 and 4.24), with the pre-amplification time and gain of section 4.2.2 and the regeneration time from the latch's gm. Its constants are fitted at every corner from single-device ngspice runs at six lengths. On the schematic at Vid = 1 mV its delay is 0.92 times the transient's at tt on SKY130 and 0.90 times on SG13G2, and `tests/test_model.py` holds it within 25%. The mismatch fit samples single-finger devices over a W by L grid that spans the search's bounds, and the comparator's offset estimate refers the latch and reset devices to the input through the pre-amplification gain, which errs on the high side.
+The delay model is the constant-gm, velocity-saturation device of the reference thesis (section 4.5.1, equations 4.23 and 4.24), with the pre-amplification time and gain of section 4.2.2 and the regeneration time from the latch's gm. Its constants are fitted at every corner from single-device ngspice runs at six lengths. On the schematic at Vid = 1 mV its delay is 0.89 times the transient's at tt on SKY130 and 0.90 times on SG13G2, and `tests/test_model.py` holds it within 25% (`pytest -s tests/test_model.py -k delay_agrees_with_the_bench` at commit df17822). The mismatch fit samples single-finger devices over a W by L grid that spans the search's bounds, and the comparator's offset estimate refers the latch and reset devices to the input through the pre-amplification gain, which errs on the high side.
 
 The hand baseline starts from the least sizes, with the input pair at twice the least length, and widens the device that the worst missed search target calls for until the model meets every target. The search draws widths, lengths and finger counts with Optuna's TPE sampler (seed 1, 100 trials), starting from the design file's own sizes. Each trial builds the layout for its bounding-box area, estimates offset and noise, and then runs ngspice on the schematic with the wiring capacitance of the extracted layout. It runs delay and decisions at ss_cold at nominal supply and at 0.9 VDD (decisions with 30 aF more on p), and energy at tt. The targets are tighter than the specification: offset 32 mV, noise 1.05 mV, delay 1.2 ns (1.5 ns at 0.9 VDD), energy 220 fJ and no wrong decision. On SKY130 the delay and the decisions at 0.9 VDD are recorded but held to no target, for the reason given below. The best trials are then laid out, extracted and signed off in a copy of the project, with the 40-sample offset row, and on SKY130 the own RC offset check, until one meets every binding row.
 
@@ -154,7 +154,7 @@ The guard ring's reference holds one transistor because `signoff`'s LVS refuses 
 
 The resistor is `sky130_fd_pr__res_high_po` drawn by SURPA: a straight poly body under the p+ and poly-resistor implants with the kit's contact slots at both ends. Magic extracts it as `sky130_fd_pr__res_high_po_0p35` (or the model of the other modelled widths, 0.69, 1.41, 2.85 and 5.73 um) with the length of the resistor marker as `l`, and the template names the same. The generator refuses any other width. Neither the kit's KLayout deck nor Magic checks the 0.48 um spacing between resistor bodies (poly.9), so the kit module alone holds it. Every unit of the array, the dummies included, carries the same heads, contacts and Metal1, and the same Metal2 links mirrored on alternate units, and the array is extracted with wire resistance so that the resarray bench sees any difference in the wiring.
 
-The common-centroid pair takes the same place between its rows for A and B only when the finger count is a multiple of 8. At 4 fingers the drain straps of A are the outer ones, and Magic extracts about 64 aF more on da than on db (`signoff extract` and `python -m surpa.measure.symmetry` on the reference drawn with W 1.0 um and 4 fingers). The reference therefore has 8 fingers a device, where `make checks` reads no difference on the drains and on the gates.
+The common-centroid pair takes the same place between its rows for A and B only when the finger count is a multiple of 8. At other counts the drain straps of A are the outer ones and carry more fringe capacitance than those of B. The reference therefore has 8 fingers a device, where `make checks` reads no difference on the drains and on the gates.
 
 ### Guard rings
 
@@ -191,9 +191,9 @@ The generators name layers by their SKY130 roles, and the SG13G2 module maps eac
 | nwell, psdm | NWell, pSD |
 | nsdm, npc | nothing (n+ is Activ outside pSD) |
 
-Port pins are drawn on datatype 2 and their labels on datatype 25 of each metal. The module refuses a finger under 0.3 um, where the PCell widens the diffusion at the contacts and, off the 10 nm grid, draws no contacts at all, and it refuses any size off the 10 nm grid. `signoff` loads the kit's OSDI models and corner libraries itself, so the SG13G2 configurations have no `[spice]` table. Sign-off on SG13G2 simulates the netlists of SURPA's own extractor, which adds every wire's resistance and capacitance from the kit's layer stack and has no handedness (see `doc/extraction_sg13g2.md`). The resistor array alone is signed off on Magic's RC extraction, for the reason given there.
+Port pins are drawn on datatype 2 and their labels on datatype 25 of each metal. The module refuses a finger under 0.3 um, where the PCell widens the diffusion at the contacts and, off the 10 nm grid, draws no contacts at all, and it refuses any size off the 10 nm grid. `signoff` loads the kit's OSDI models and corner libraries itself, so the SG13G2 configurations have no `[spice]` table. Sign-off on SG13G2 simulates the netlists of SURPA's own extractor, which adds every wire's resistance and capacitance from the kit's layer stack and has no handedness (see `doc/extraction_sg13g2.md`). `signoff` refuses the resistor array's own netlist, for the reason given there, so `signoff/pending` lists the refusal and `make checks` runs the array's row on the own netlist in its place.
 
-The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths: at a gate voltage of 0.6 V at ss and -40 °C, a device 1 um wide conducts 18.9 uA at a length of 0.3 um against 5.4 uA at 0.13 um (an operating point of single devices with the kit's ss models), and the search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
+The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths. At ss_cold and a gate voltage of VDD/2, the fitted threshold is 0.534 V at a length of 0.13 um against 0.496 V at 0.3 um, and the conductance at 50 mV across the device is 45.7 uS against 161.1 uS a um of width (`vth_v` and `ghalf_us_per_um` in `designs/model_sg13g2.toml`, which `python -m surpa.sizing.model --kit sg13g2 --fit` writes with the same values at commit df17822). The search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
 
 | Row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
@@ -212,7 +212,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` of trial 72 on a copy of the project at commit 5b908b6 (`designs/strongarm_sg13g2.confirm.md`), and the mirror nets' capacitance from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit 35399e3. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
+The comparator's figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit d7b3421, on the own extractor's netlist before its reduction. The mirror nets' capacitance comes from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit df17822. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
 
 ## The attenuator
 
@@ -232,7 +232,7 @@ The sizes are in the `[attenuator]` table of `designs/strongarm_<kit>.toml`: the
 
 One row holds the two inverters and the twelve gates, the p side's six and then the n side's. Every gate is the `transmission_gate` primitive with its nMOS in a p+ ring and its pMOS in an n-well with a tap strip, and the inverters are drawn the same way. Each ladder sits in its own p+ ring above its side's gates, and one p+ ring closes the block. Metal2 rows between the gates and the ladders carry the taps, the two mux nodes and the output of each side, and Metal3 buses below the row carry vdd and the step code.
 
-Any resistance between the vcm pin and a ladder's t0 adds to its lowest unit and moves every ratio, so the two ladders face each other with their t0 ends in the middle and join on a wide Metal2 plate with no via, and the vcm pin sits at its centre. The inp and inn pins sit on the ladders' own t8 taps for the same reason. With a single via2 in the vcm path, the -18 dB step read 0.4 dB high after extraction on SKY130.
+Any resistance between the vcm pin and a ladder's t0 adds to its lowest unit and moves every ratio, so the two ladders face each other with their t0 ends in the middle and join on a wide Metal2 plate with no via, and the vcm pin sits at its centre. The inp and inn pins sit on the ladders' own t8 taps for the same reason.
 
 ### Figures
 
@@ -240,26 +240,28 @@ Each figure is the worst of the four steps: the step error of largest magnitude 
 
 | Corner | SKY130 step error | SKY130 bandwidth | SG13G2 step error | SG13G2 bandwidth |
 | --- | --- | --- | --- | --- |
-| tt | -0.0060 dB | 113.7 MHz | +0.0006 dB | 214.1 MHz |
-| ss_cold | -0.0056 dB | 54.5 MHz | +0.0006 dB | 100.6 MHz |
-| ss_hot | -0.0053 dB | 108.3 MHz | +0.0006 dB | 194.3 MHz |
-| ff_cold | -0.0072 dB | 141.3 MHz | +0.0006 dB | 252.1 MHz |
-| ff_hot | -0.0067 dB | 162.5 MHz | +0.0006 dB | 304.4 MHz |
-| sf | -0.0061 dB | 134.1 MHz | +0.0006 dB | 186.6 MHz |
-| fs | -0.0061 dB | 96.9 MHz | +0.0006 dB | 243.3 MHz |
+| tt | -0.0060 dB | 113.7 MHz | +0.0021 dB | 215.2 MHz |
+| ss_cold | -0.0056 dB | 54.5 MHz | +0.0020 dB | 103.9 MHz |
+| ss_hot | -0.0053 dB | 108.3 MHz | +0.0020 dB | 195.7 MHz |
+| ff_cold | -0.0072 dB | 141.3 MHz | +0.0021 dB | 251.7 MHz |
+| ff_hot | -0.0067 dB | 162.5 MHz | +0.0022 dB | 300.9 MHz |
+| sf | -0.0061 dB | 134.1 MHz | +0.0021 dB | 188.3 MHz |
+| fs | -0.0061 dB | 96.9 MHz | +0.0021 dB | 243.4 MHz |
 
 | Row | SKY130 | SG13G2 |
 | --- | --- | --- |
-| area with guard rings (atten_area) | 2243.8 um2 (hand sizes) | 2547.3 um2 (search trial 170) |
+| area with guard rings (atten_area) | 2243.8 um2 (hand sizes) | 2582.0 um2 (search trial 170, switch nMOS widened) |
 | wrong decisions of attenuator and comparator (atten_decision) | 0 at tt, ss_cold and ff_hot | 0 at tt, ss_cold and ff_hot |
 
-The decision row ran at tt, ss_cold and ff_hot in those runs. It now runs at ss_cold alone, where the attenuator's output settles slowest, because the two-core CI at commit 617838b took 60 min 10 s with all three.
+The decision row runs at tt, at ss_cold, where the attenuator's output settles slowest, and at ff_hot, where the comparator kicks hardest.
 
-On SKY130 the bandwidth misses 100 MHz at ss_cold, where both devices of each transmission gate run near threshold at VDD/2, and at fs. The SG13G2 sizes from the area search meet it at every corner, with 100.6 MHz at ss_cold. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4. The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree after commit 0c82e9b, with the attenuator as committed in bc7c8ad, and the SG13G2 figures from `signoff run signoff/strongarm_sg13g2.toml` on the working tree after commit 617838b with the searched sizes.
+On SKY130 the bandwidth misses 100 MHz at ss_cold, where both devices of each transmission gate run near threshold at VDD/2, and at fs. The SG13G2 sizes meet it at every corner, with 103.9 MHz at ss_cold. The -6 dB step is the slowest, because the ladder's source resistance is greatest at t4.
 
-The attenuator is signed off on the extracted netlist with wire resistance on both kits. On SG13G2 that netlist is Magic's RC extraction, not SURPA's own, because the own extractor writes 7561 wire resistors for the two ladders and one atten run takes 210 s on its netlist against 9 s on Magic's. At tt, with the hand sizes, the two netlists give step errors of +0.050 and +0.044 dB and bandwidths of 111.5 and 112.5 MHz (`signoff sim signoff/strongarm_sg13g2.toml atten --corner tt` on each). A ladder has no latch whose offset a handed extractor could move.
+The SKY130 figures come from `signoff sim signoff/strongarm_sky130.toml atten` and `signoff sim signoff/strongarm_sky130.toml atten_decide --corner tt,ss_cold,ff_hot` at commit df17822, and the area from `signoff run signoff/strongarm_sky130.toml --only spec` at the same commit. The SG13G2 figures come from `signoff sim signoff/strongarm_sg13g2.toml atten` and `atten_decide` at commit 31131e3, on the own extractor's reduced netlists, and the area from `signoff run signoff/strongarm_sg13g2.toml --only lvs` at that commit.
 
-The SKY130 sizes were chosen by hand, with about 10% of bandwidth margin at tt after extraction, and the SG13G2 sizes come from the area search below. The crossing corners are in `doc/crossings.md`.
+The attenuator is signed off on the extracted netlist with wire resistance on both kits, and on SG13G2 that is the own extractor's reduced netlist. At commit 31131e3 `make layout` reduces its 12305 wire resistors and 11366 capacitors to 1376 and 3233. A ladder has no latch whose offset a handed extractor could move.
+
+The SKY130 sizes are a hand sizing. The SG13G2 sizes are trial 170 of the area search below with the switch nMOS widened from 6.51 to 6.8 um a finger, for the reason that `designs/strongarm_sg13g2.toml` gives. The crossing corners are in `doc/crossings.md`.
 
 ### Area search
 
@@ -274,7 +276,7 @@ The attenuator's sizes can be searched for the least area in the same way as the
 
 Lengths and widths are drawn on a 10 nm grid. The least SKY130 length is 0.55 um, not the kit's 0.35 um, because Magic flags every shorter unit under poly.1a. A gate of one finger is left out, because the layout has no free gate position for every Metal3 trunk.
 
-The targets hold at every one of the three corners and leave margin for extraction, which costs about 15% of the bandwidth.
+The targets hold at every one of the three corners and leave margin for extraction. On SKY130 at tt the worst step's bandwidth is 131.0 MHz on the schematic and 113.7 MHz after extraction, 13% less (`signoff sim signoff/strongarm_sky130.toml atten --corner tt`, with and without `--schematic`, at commit df17822).
 
 | Target | Search | Specification (stretch) |
 | --- | --- | --- |
@@ -288,13 +290,13 @@ python -m surpa.sizing.atten_search run --kit sg13g2 --trials 100 --seed 1
 python -m surpa.sizing.atten_search best --kit sg13g2
 ```
 
-`run` keeps the study in `build/optimise/attenuator_<kit>/study.db` and writes the feasible trials, least area first, to `build/optimise/attenuator_<kit>/ranking.toml`. A second `run` with more trials continues the same study, so delete `study.db` to repeat a run. `best` prints the least-area feasible trial's `[attenuator]` table in the form of the design file, and the design file is edited by hand.
+`run` keeps the study in `build/optimise/attenuator_<kit>/study.db` and writes the feasible trials, least area first, to `build/optimise/attenuator_<kit>/ranking.toml`. A second `run` with more trials continues the same study, so delete `study.db` to repeat a run. `best` prints the least-area feasible trial's `[attenuator]` table in the form of the design file. It writes no file, so you replace the design file's table with the printed one.
 
 The schematic has no wiring, so its step error stays within 0.002 dB on every trial, and the step target only catches a netlist that is wrong. The sign-off corners ss_cold and ff_hot also move the resistors to their high and low corners, which the search leaves typical.
 
 | Kit | Trials | Feasible | Least area | Bandwidth at ss_cold, schematic | Outcome |
 | --- | --- | --- | --- | --- | --- |
-| SG13G2 | 200 | 117 | 2547.3 um2 (trial 170) | 117.1 MHz | in the design file; 100.6 MHz at ss_cold after extraction |
+| SG13G2 | 200 | 117 | 2547.3 um2 (trial 170) | 117.1 MHz | in the design file with the switch nMOS widened; 103.9 MHz at ss_cold after extraction |
 | SKY130 | 100 | 55 | 3193.8 um2 (trial 67) | 120.3 MHz | fails drc and lvs as drawn; the hand sizes stay |
 
 On SKY130 every one of the 55 feasible trials takes the widest modelled unit, 5.73 um. The layout of trial 67 fails the kit's rules licon.2, licon.4_a, licon.5, ct.1_b and more, and LVS finds vcm shorted to vss, so the SKY130 attenuator keeps its hand sizes and `signoff/pending` lists the search. The runs are `python -m surpa.sizing.atten_search run --kit KIT --trials N --seed 1 --workers 2` on the working tree after commit 617838b, and `signoff run --only drc,lvs,pex,lef,rebuilt` with each trial's table in the design file.
@@ -311,13 +313,13 @@ On SKY130 every one of the 55 feasible trials takes the widest modelled unit, 5.
 | EDP (stretch) | none | 160.4 fJ ns | 72.7 fJ ns | tt |
 | FOM, EDP VDD / ICMR (stretch) | none | 291.6 fJ ns | 111.9 fJ ns | tt |
 
-The fault input_w_halved leaves two of M1's four fingers as dummies, and the offset row catches it on both kits. The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`).
+The fault input_w_halved leaves two of M1's four fingers as dummies, and both configurations expect the offset row to catch it. On SKY130 the row reads 100.1 mV with the fault (`signoff run signoff/strongarm_sky130.toml --only faults` at commit df17822). The kickback is mostly common mode: the tail node's swing couples through the input pair's gate-source capacitance. The row is listed as missed in `signoff/pending`, and the design is not changed for a stretch row. On SG13G2, the own extraction puts 14 aF more on xp than on xq, and the built-in offset at 0.8 VDD lies outside ±0.3 mV (`doc/extraction_sg13g2.md`).
 
 `make characterise` writes the delay against Vid at tt and ss_cold on each kit's extracted netlist to `doc/delay_table_<kit>.csv`. That target is not part of `make test`.
 
-The noise fit's sigma has a standard error of 0.019 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. At the bench's bias the kit's `.noise` and the 4 k T gamma gm sources agree within 2.5% on SKY130 and 1.0% on SG13G2. The reset switches' sampled noise on node p reads 0.990 and 0.928 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
+The noise fit's sigma has a standard error of 0.019 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. On SKY130, at the bench's bias, the kit's `.noise` and the 4 k T gamma gm sources agree within 2.5%, and the reset switches' sampled noise on node p reads 0.990 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
 
-The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml` on the working tree that became the commit with the search's sizes, and the SG13G2 figures from `signoff run` of the search's trial 72 on a copy of the project at commit 5b908b6. SG13G2 parasitics come from SURPA's own extractor.
+The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822. The SG13G2 figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit d7b3421, on SURPA's own extractor's netlist before its reduction. The SKY130 noise details come from the noise bench's log of the same SKY130 run, and the SG13G2 standard error and point count from the datasheet.
 
 ## Benches
 
@@ -352,11 +354,9 @@ On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% of
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
 
-The atten bench exits non-zero without printing `step_error_db` or `bw_mhz` when any step is unread, so `signoff` fails both rows rather than judge three steps. The decision bench changes the input difference right after the clock has fallen, not a quarter period later as the vicm bench does, because the attenuator's source resistance on the comparator's input needs most of the reset phase to settle at ss_cold on SG13G2. With the vicm bench's timing, 6 of the 8 decisions were wrong there on the schematic.
+The atten bench exits non-zero without printing `step_error_db` or `bw_mhz` when any step is unread, so `signoff` fails both rows rather than judge three steps. The decision bench changes the input difference right after the clock has fallen, not a quarter period later as the vicm bench does, because the attenuator's source resistance on the comparator's input needs most of the reset phase to settle at ss_cold on SG13G2.
 
-The 10 ps step of the decision bench keeps loser_peak within 0.4% of a 2 ps run (1.3% off at 20 ps), on Magic's extraction of the comparator at tt with the stand-in attenuator of the tests.
-
-`tests/test_atten_bench.py` runs both benches on a stand-in attenuator of ideal resistors and switch resistances written in the test. Each step's gain and its -3 dB frequency 1/(2 pi R_th C) come from the ladder's Thevenin source by hand, and the printed figures must lie within 1% of them. The file also covers a step error just past ±0.1 dB, a bandwidth just under 100 MHz, the worst error and the least bandwidth at either end of the steps, and a step that never falls by 3 dB within the sweep or whose output is open, both of which must fail. The decision bench runs the schematic comparator at tt on SKY130 behind the stand-in and must give no wrong decision, and 8 with the stand-in's outputs swapped.
+`tests/test_atten_bench.py` runs both benches on a stand-in attenuator of ideal resistors and switch resistances written in the test. Each step's gain and its -3 dB frequency 1/(2 pi R_th C) come from a hand calculation of the ladder's Thevenin source in the test, and the printed figures must lie within 1% of them. The file also covers a step error just past ±0.1 dB, a bandwidth just under 100 MHz, the worst error and the least bandwidth at either end of the steps, and a step that never falls by 3 dB within the sweep or whose output is open, both of which must fail. The decision bench runs the schematic comparator at tt on SKY130 behind the stand-in and must give no wrong decision, and 8 with the stand-in's outputs swapped.
 
 ## Views
 
@@ -489,7 +489,7 @@ On the rising edge of `clk` the model samples `inp - inn - OFFSET_MV * 1e-3`. Af
 
 While `clk` is low both outputs are 0. This is the circuit's reset state, in which the reset switches pull the latch nodes to vdd and the output inverters drive both outputs low. A clock that falls before the delay has passed cancels the decision, as in the circuit. An unknown clock, or `vdd` and `vss` at anything other than 1 and 0, makes both outputs unknown.
 
-Note that the model resets at once. In the extracted circuit at tt, the winning output falls 0.35 ns (SKY130) and 0.32 ns (SG13G2) after the clock's falling edge. Logic that samples the outputs on the falling clock edge therefore sees the decision in the circuit but races with the reset in the model. To avoid this, capture the decision on the rising edge of `outp | outn`.
+Note that the model resets at once. In the extracted circuit at tt, the winning output falls 0.35 ns (SKY130) and 0.32 ns (SG13G2) after the clock's falling edge, from 50% to 50% in the raw waveforms of `signoff sim signoff/strongarm_<kit>.toml delay --corner tt` at commit df17822. On SG13G2 the own extractor's reduced netlist at commit 31131e3 gives the same 0.32 ns. Logic that samples the outputs on the falling clock edge therefore sees the decision in the circuit but races with the reset in the model. To avoid this, capture the decision on the rising edge of `outp | outn`.
 
 #### Using the model
 

@@ -49,15 +49,15 @@ The shortest bench is `atten`. Each entry gives the worst step error and the lea
 | SKY130 | ss_low_passives | -0.0069 dB | 87.6 MHz | bandwidth missed |
 | SKY130 | ff_high_passives | -0.0054 dB | 136.7 MHz | met |
 | SKY130 | ff_hot_low_supply | -0.0067 dB | 125.7 MHz | met |
-| SG13G2 | ss_low_passives | +0.0006 dB | 144.6 MHz | met |
-| SG13G2 | ff_high_passives | +0.0005 dB | 273.7 MHz | met |
-| SG13G2 | ff_hot_low_supply | +0.0006 dB | 259.4 MHz | met |
+| SG13G2 | ss_low_passives | +0.0022 dB | 147.6 MHz | met |
+| SG13G2 | ff_high_passives | +0.0020 dB | 271.5 MHz | met |
+| SG13G2 | ff_hot_low_supply | +0.0022 dB | 258.4 MHz | met |
 
-On SKY130 the bandwidth at ss_low_passives misses for the same reason as at the specification's ss corners: at VDD/2 both devices of each transmission gate run near threshold with the hand sizes. Low passives shorten only the ladder's part of the source resistance. The miss is listed in `signoff/pending` with the SKY130 bandwidth row. The SG13G2 rows are of the searched sizes (trial 170 of the attenuator's search), run after they were written to the design file.
+On SKY130 the bandwidth at ss_low_passives misses for the same reason as at the specification's ss corners: at VDD/2 both devices of each transmission gate run near threshold with the hand sizes. Low passives shorten only the ladder's part of the source resistance. The miss is listed in `signoff/pending` with the SKY130 bandwidth row. The SG13G2 rows are of the design file's sizes, trial 170 of the attenuator's search with the switch nMOS widened.
 
 ## Runs
 
-The runs were made on the working tree after commit 0c82e9b, with the attenuator's layout as committed next, one command a bench and corner:
+The figures come from these runs at commit 31131e3, one command a bench and corner. The delay command runs the 0.9 VDD row as well.
 
 ```
 signoff sim signoff/crossing_KIT.toml delay --corner CORNER
@@ -65,4 +65,4 @@ signoff sim signoff/crossing_KIT.toml atten --corner CORNER
 signoff sim signoff/crossing_primitives_KIT.toml BENCH --corner CORNER
 ```
 
-where BENCH is mirror, resarray, tgate and pair. The SG13G2 attenuator ran on Magic's RC extraction and every other SG13G2 cell on the own extractor's netlist, as in sign-off.
+where BENCH is mirror, resarray, tgate and pair. Every SG13G2 cell runs on the own extractor's reduced netlist, as in sign-off. The one exception is the SG13G2 resistor unit column. At commit 31131e3 `signoff` refuses the resistor array's own netlist (see `doc/extraction_sg13g2.md`), and `python -m surpa.measure.standin` stops on a configuration that includes a list of files. That column therefore comes from the same runs at commit df17822, where the array ran on Magic's RC extraction. Every other figure but the SG13G2 attenuator's reads the same at both commits.
