@@ -143,3 +143,24 @@ def test_resistor_array_reads_as_signoff_reads_its_schematic(tmp_path):
         theirs = float(output.split("ratio_error_pct = ")[-1].split()[0])
         print(f"{corner}: stand-in {values[corner]:.6g} %, signoff {theirs:.6g} %")
         assert values[corner] == pytest.approx(theirs, rel=1e-6, abs=1e-9)
+
+
+# includes
+
+def test_list_of_includes_is_read_in_turn(tmp_path):
+    # the configuration includes a file of corners and the divider's own configuration, which includes its limits
+    corners = tmp_path / "corners.toml"
+    corners.write_text('[[corner]]\nname = "ff_hot"\nprocess = "ff"\nvdd = 1.32\ntemp = 125\nres = "bcs"\n')
+    config = tmp_path / "crossing.toml"
+    config.write_text(f'include = ["{CONFIG}", "{corners}"]\n')
+    kit, found, row, _ = standin.load(config, "divider_ratio")
+    print([corner["name"] for corner in found])
+    assert kit == "sg13g2" and [corner["name"] for corner in found] == ["tt", "ss_cold", "ff_hot"]
+
+
+@pytest.mark.parametrize("include, message", [("3", "neither a path"), ('"config.toml"', "includes itself")])
+def test_garbled_include_fails(tmp_path, include, message):
+    config = tmp_path / "config.toml"
+    config.write_text(f"include = {include}\n".replace('"config.toml"', f'"{config}"'))
+    with pytest.raises(StandInError, match=message):
+        standin.load(config, "divider_ratio")

@@ -23,12 +23,25 @@ def read_toml(path):
         raise StandInError(f"{path}: {error}") from None
 
 
+def tables_of(path, seen=()):
+    """The configuration at PATH and every file that it includes, in turn, as signoff reads them."""
+    if path in seen:
+        raise StandInError(f"{path} includes itself")
+    table = read_toml(path)
+    includes = table.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise StandInError(f"{path}: include is neither a path nor a list of paths")
+    tables = [table]
+    for name in includes:
+        tables += tables_of(ROOT / name, (*seen, path))
+    return tables
+
+
 def load(config_path, row_name):
     """The kit, the corners of the row and the row itself, from a configuration and its includes."""
-    config = read_toml(config_path)
-    tables = [config]
-    if "include" in config:
-        tables.append(read_toml(ROOT / config["include"]))
+    tables = tables_of(config_path)
     kit = next((table["kit"] for table in tables if "kit" in table), None)
     if kit not in KITS:
         raise StandInError(f"{config_path} names no kit that the project simulates (found {kit!r})")
