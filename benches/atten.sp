@@ -14,8 +14,9 @@ Vinn inn 0 dc {vdd*vicm_frac} ac 0.5 180
 Cloadp outp vss {cload}
 Cloadn outn vss {cload}
 
-* KLU solves each AC sweep on the own SG13G2 extraction four times faster than the default
-* solver, with the same figures to the last printed digit (tt, reduced netlist, 12 s against 52 s)
+* KLU solves the sweeps on the own SG13G2 extraction in 1.9 s against the default solver's
+* 2.6 s, with the same figures to the last printed digit (the tt deck of signoff run
+* signoff/strongarm_sg13g2.toml at commit 31131e3, run with and without this line)
 .options klu
 
 .csparam vdd={vdd}

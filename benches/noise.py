@@ -316,8 +316,8 @@ def sweep_deck(header, netlist, cell, vdd, transistors, ports, vid, seed, source
     for index, device in enumerate(transistors):
         body += noise_source(index, device, ports, *sources[device.name], step, vdd)
 
-    # KLU runs a netlist with wire resistors 2.5 times faster than the default solver, with outputs
-    # equal within 1 uV; .noise refuses it, so only the sweep takes it
+    # KLU runs a netlist with wire resistors faster than the default solver; .noise refuses it, so
+    # only the sweep takes it
     body += ["", ".options klu"]
     control = [f"setseed {seed}",
                f"tran {step:.6g} {(decisions + 1) * PERIOD + step / 4:.6g} 0 {step:.6g}",

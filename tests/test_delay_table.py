@@ -2,9 +2,11 @@
 
 import csv
 import io
+import subprocess
 
 import pytest
 
+from surpa.measure import delay_table
 from surpa.measure.delay_table import (
     COLUMNS, DelayTableError, parse, signed_vids_mv, sim_command, table,
 )
@@ -131,3 +133,25 @@ def test_table_format():
 def test_heading_of_two_lines_fails():
     with pytest.raises(DelayTableError, match="one line"):
         table("sky130", {}, [], [], "first\nsecond")
+
+
+# the commit that a table names
+
+def git_tree(folder):
+    """A repository with one commit that holds a source file and a delay table."""
+    (folder / "doc").mkdir()
+    (folder / "doc" / "delay_table_sky130.csv").write_text("kit,corner,vid_mv,td_ns\n")
+    (folder / "bench.sp").write_text("* bench\n")
+    for command in (["init", "-q"], ["add", "."], ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q",
+                                                  "-m", "tree"]):
+        subprocess.run(["git", *command], cwd=folder, check=True)
+
+
+@pytest.mark.parametrize("changed, marked", [("doc/delay_table_sky130.csv", False), ("bench.sp", True)])
+def test_commit_ignores_the_tables_it_writes(tmp_path, monkeypatch, changed, marked):
+    git_tree(tmp_path)
+    (tmp_path / changed).write_text("changed\n")
+    monkeypatch.chdir(tmp_path)
+    named = delay_table.commit()
+    print(f"{changed} changed: {named}")
+    assert named.endswith("with local changes") is marked

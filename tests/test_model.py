@@ -34,9 +34,9 @@ DEVICES = {
     "inverter_p": Device(1.0, 0.5, 2),
 }
 
-# The model's delay must lie within 25% of the bench's at tt. On the current designs it lies 8%
-# (SKY130) and 10% (SG13G2) under it, and over ten sizes a kit at tt and ss_cold from 16% under to
-# 7% over, so 25% leaves room for the sizes the search writes while a factor of 2 either way fails.
+# The model's delay must lie within 25% of the bench's at tt. On the current designs it lies 11%
+# (SKY130) and 10% (SG13G2) under it (this test's output at commit df17822), so 25% leaves room
+# for the sizes the search writes while a factor of 2 either way fails.
 DELAY_TOLERANCE = 0.25
 
 

@@ -94,12 +94,16 @@ def table(kit_name, delays, corners, vids_mv, heading):
     return text.getvalue()
 
 
+TABLES = "doc/delay_table_*.csv"
+
+
 def commit():
     """The commit of the working tree, marked when tracked files have local changes."""
     # read without optional locks, so that git does not rewrite the index while others work in the tree
     head = subprocess.run(["git", "--no-optional-locks", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--untracked-files=no"],
-                            capture_output=True, text=True)
+    # the tables that make characterise writes kit by kit are this command's output, not its input
+    status = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--untracked-files=no", "--",
+                             ".", f":(exclude){TABLES}"], capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0 or not head.stdout.strip():
         raise DelayTableError(f"git can't name the commit: {(head.stderr + status.stderr).strip()}")
     return head.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
