@@ -95,3 +95,13 @@ def test_garbled_values_fail(tmp_path, lines, message):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(ReductionCheckError, match="No such file"):
         reduction.read_values(tmp_path / "absent.csv")
+
+
+def test_relative_work_folder_is_resolved(tmp_path, monkeypatch):
+    # the noise decks run in their own folders, so a relative header path would not be found there
+    seen = {}
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(reduction, "write_netlists", lambda work, cells, build: seen.setdefault("work", work) and {})
+    with pytest.raises(KeyError):
+        reduction.measure(Path("build/reduction"))
+    assert seen["work"] == tmp_path / "build" / "reduction"

@@ -207,7 +207,8 @@ def _noise_runs(bench, netlists, work, vdd, temp):
 
 def measure(work, workers=None, build=BUILD):
     """Every comparison, in the order of the runs."""
-    work = Path(work)
+    # the noise decks include the header and netlists by these paths from their own folders
+    work = Path(work).resolve()
     paths = write_netlists(work, ("strongarm", "attenuator"), build)
     vdd = kits.load(KIT).VDD
     found = comparator_runs(paths["strongarm"], work, vdd, workers)
