@@ -40,6 +40,8 @@ Each of them creates the virtual environment `.venv` from `pyproject.toml` when 
    - `signoff extract` writes the netlists of `strongarm` (capacitance only), of `strongarm_rc` and `strongarm_mirror` (with wire resistance) and of the two pair primitives on SKY130, and of `strongarm` on SG13G2 (to `build/extracted/sg13g2/`).
    - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF on both kits, and that of the pair primitives' drains (and of the common-centroid pair's gates) as well.
    - `python -m surpa.measure.rc_offset` runs the RC offset check.
+   - `python -m surpa.measure.reduction` simulates the own SG13G2 extraction of the comparator and of the attenuator twice, on the whole wire network and on the reduced one that sign-off reads, and holds the reduced figures within 0.5% of the whole network's (0.02 mV for a trip point). It runs the delay at +1 and -1 mV, the trip point with no mismatch at Vicm 0.5 and 0.8 VDD, the attenuator's step with the least bandwidth, and the kit's `.noise` density at the noise bench's held bias (see SG13G2).
+   - `python -m surpa.measure.standin` runs the resistor array's row resarray_ratio at every corner on the own netlist that `signoff` refuses (see SG13G2).
    - `pytest -m extracted` on four test files runs every bench at its own time step and at 2 ps on the extracted netlists at tt and holds the figures together (`tests/test_timestep.py`), compares the own SG13G2 extraction of the comparator and of its mirror image (`tests/test_extract.py`), holds the noise bench's sampled reset noise on node p to kT/C (`tests/test_noise.py`), and holds the mismatch fit's offset estimate to 40 Monte Carlo trip points of a small comparator on each kit (`tests/test_mismatch.py`).
 4. `make signoff`: `signoff run` on every configuration in `signoff/`, then `python -m surpa.checks.area`, which compares each comparator's gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
@@ -193,7 +195,16 @@ The generators name layers by their SKY130 roles, and the SG13G2 module maps eac
 
 Port pins are drawn on datatype 2 and their labels on datatype 25 of each metal. The module refuses a finger under 0.3 um, where the PCell widens the diffusion at the contacts and, off the 10 nm grid, draws no contacts at all, and it refuses any size off the 10 nm grid. `signoff` loads the kit's OSDI models and corner libraries itself, so the SG13G2 configurations have no `[spice]` table. Sign-off on SG13G2 simulates the netlists of SURPA's own extractor, which adds every wire's resistance and capacitance from the kit's layer stack and has no handedness (see `doc/extraction_sg13g2.md`). `signoff` refuses the resistor array's own netlist, for the reason given there, so `signoff/pending` lists the refusal and `make checks` runs the array's row on the own netlist in its place.
 
-The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths. At ss_cold and a gate voltage of VDD/2, the fitted threshold is 0.534 V at a length of 0.13 um against 0.496 V at 0.3 um, and the conductance at 50 mV across the device is 45.7 uS against 161.1 uS a um of width (`vth_v` and `ghalf_us_per_um` in `designs/model_sg13g2.toml`, which `python -m surpa.sizing.model --kit sg13g2 --fit` writes with the same values at commit df17822). The search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`, and their configuration `signoff/primitives_sg13g2.toml` passes in full.
+The extractor cuts every wire into pieces of at most 1 um, which gives the comparator 1196 resistors and 1362 capacitors over 823 nodes, and the attenuator 12305 resistors over 6621 nodes (the lines of `make layout` at commit 988985d, which the table below repeats). Every internal node's time constant is far below the benches' time step, so the extractor reduces the network before it writes it (`surpa/extract/reduce.py`). It keeps the ports, the device terminals, every node with more than eight resistor connections, and, in a region of removable nodes that touches more than eight kept nodes, each node that has three or more connections and splits the network. It removes every other node by the star-mesh transform, which keeps every resistance between kept nodes exactly. A removed node's capacitance goes to the kept nodes around it in proportion to the odds that a random walk from the node reaches each one first, which is what sharing it among the neighbours in proportion to their conductances gives in any order of elimination. Shares under 0.3 of the node's largest share are dropped and the rest scaled up, so that the capacitance of each pair of nets is kept. The rule uses only the network's shape and values, so the layout and its mirror image reduce to equal values. No resistor is shorted by its value. The branch points are kept because removing a whole region joins every kept node around it to every other, and those cliques of resistors made the attenuator's transient runs several times slower than on Magic's RC netlist of the same layout.
+
+| Cell | Whole network | Reduced |
+| --- | --- | --- |
+| strongarm | 1196 R, 1362 C, 823 nodes | 229 R, 605 C, 152 nodes |
+| attenuator | 12305 R, 11366 C, 6621 nodes | 1376 R, 3233 C, 889 nodes |
+
+At commit 988985d, `python -m surpa.measure.reduction` reads the same figures on both networks within 0.005%: delay 0.601159 against 0.601180 ns at +1 mV, trip points of +0.0955 and +0.3610 mV at Vicm 0.5 and 0.8 VDD on both, 215.373 against 215.374 MHz at the attenuator's slowest step, and an input-referred `.noise` density of 39.165 against 39.166 nV^2/Hz.
+
+The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths. At ss_cold and a gate voltage of VDD/2, the fitted threshold is 0.534 V at a length of 0.13 um against 0.496 V at 0.3 um, and the conductance at 50 mV across the device is 45.7 uS against 161.1 uS a um of width (`vth_v` and `ghalf_us_per_um` in `designs/model_sg13g2.toml`, which `python -m surpa.sizing.model --kit sg13g2 --fit` writes with the same values at commit df17822). The search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`. Their configuration `signoff/primitives_sg13g2.toml` passes every check but the resistor array's extraction and row, which stay open as 'tool:' rows.
 
 | Row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
