@@ -78,7 +78,7 @@ checks: layout
 	for gds in build/sg13g2/gds/*.gds; do \
 		$(PYTHON) -m surpa.checks.ihp_rules $$gds $$(basename $$gds .gds) || exit 1; \
 	done
-	signoff extract signoff/strongarm_sky130.toml strongarm strongarm_rc strongarm_mirror
+	signoff extract signoff/strongarm_sky130.toml strongarm strongarm_rc strongarm_mirror attenuator
 	signoff extract signoff/primitives_sky130.toml interdigitated_pair common_centroid_pair
 	signoff extract -D own_extraction= signoff/strongarm_sg13g2.toml strongarm --to $(EXTRACTED)/sg13g2
 	$(PYTHON) -m surpa.measure.symmetry $(EXTRACTED)/strongarm.spice --pair p:q --pair xp:xq --limit-af 5
@@ -89,7 +89,8 @@ checks: layout
 	$(PYTHON) -m surpa.measure.reduction --work build/reduction
 	$(PYTHON) -m surpa.measure.standin signoff/primitives_sg13g2.toml resarray_ratio resistor_array \
 		build/sg13g2/extracted/resistor_array.spice --work build/standin
-	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py tests/test_mismatch.py
+	$(PYTHON) -m pytest -q -m extracted tests/test_timestep.py tests/test_extract.py tests/test_noise.py tests/test_mismatch.py \
+		tests/test_standin.py
 
 # every configuration runs whole, and the target fails when any run fails; the comparator's
 # area is then compared with the bounding boxes

@@ -1,7 +1,7 @@
 * StrongARM trip point by bisection on the input difference
 .param vdd=1.8 vicm_frac=0.5
-* largest time step: the coarsest of 5, 10, 20 and 50 ps that keeps the trip
-* point within 0.05 mV of a 2 ps run with wire resistance (python -m surpa.measure.timestep)
+* time step: keeps the trip point within 0.05 mV of a 2 ps run with wire
+* resistance (python -m surpa.measure.timestep, whose ladder the README gives)
 .param period=4n edge=50p tstep=10p
 * bisection span on either side of zero and the bracket width at which it stops, in V
 .param span=0.15 resolution=1e-4

@@ -98,8 +98,8 @@ After the first comparator landed, Magic's RC extraction of it failed the decisi
    * - DR-14
      - high
      - RC on every bench and a 2 ps step would take CI on two cores far past its budget.
-     - The signed-off SKY130 benches run on the capacitance extraction, and resistance enters only the four bisections of the own check. Each bench's largest time step is the deck parameter ``tstep``, the coarsest of 5, 10, 20 and 50 ps that keeps its figures within 1% of a 2 ps run (0.05 mV for a trip point, and equal decisions).
-     - ``python -m surpa.measure.timestep`` runs that ladder, and ``tests/test_timestep.py`` in ``make checks`` runs each bench at its own step against 2 ps at tt, on Magic's extraction of each kit. Both cover delay, energy, vicm and offset. The steps of icmr, kickback, atten, atten_decide and the noise bench's transient are not covered yet. The README (section Benches) gives the ladder's runs.
+     - The signed-off SKY130 benches run on the capacitance extraction, and resistance enters only the four bisections of the own check. SG13G2 benches run on the own extractor's reduced network. Each transient bench's time step is the deck parameter ``tstep``, at which its figures stay within 1% of a 2 ps run (0.05 mV for a trip point, and equal decisions). The noise bench is held against a 1 ps run, and the atten sweep's points a decade against 200.
+     - ``python -m surpa.measure.timestep`` runs that ladder for every bench, and ``tests/test_timestep.py`` in ``make checks`` runs a cheap case of each bench at its own step against the reference at tt, on the netlists that sign-off simulates on each kit. The README (section Benches) gives the ladder's runs.
    * - DR-15
      - medium
      - The search's trials and its confirmation would never see a resistive offset, so a least-area point could fail only in sign-off.

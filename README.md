@@ -37,12 +37,12 @@ Each of them creates the virtual environment `.venv` from `pyproject.toml` when 
 3. `make checks`, the own checks on the layouts and the extracted netlists:
    - `python -m surpa.checks.rings` requires a guard ring of its own around every pair of the comparator and of the two pair primitives, on both kits.
    - `python -m surpa.checks.ihp_rules` checks every SG13G2 layout for the latch-up rule LU.b (every N+ area in PWell within 20 um of a substrate tie) and for the wide-metal spacing rules of the SG13G2 layout rules.
-   - `signoff extract` writes the netlists of `strongarm` (capacitance only), of `strongarm_rc` and `strongarm_mirror` (with wire resistance) and of the two pair primitives on SKY130, and of `strongarm` on SG13G2 (to `build/extracted/sg13g2/`).
+   - `signoff extract` writes the netlists of `strongarm` (capacitance only), of `strongarm_rc`, `strongarm_mirror` and `attenuator` (with wire resistance) and of the two pair primitives on SKY130, and Magic's netlist of `strongarm` on SG13G2 (to `build/extracted/sg13g2/`), which the symmetry check reads.
    - `python -m surpa.measure.symmetry` holds the capacitance of p against q and of xp against xq within 5 aF on both kits, and that of the pair primitives' drains (and of the common-centroid pair's gates) as well.
    - `python -m surpa.measure.rc_offset` runs the RC offset check.
    - `python -m surpa.measure.reduction` simulates the own SG13G2 extraction of the comparator and of the attenuator twice, on the whole wire network and on the reduced one that sign-off reads, and holds the reduced figures within 0.5% of the whole network's (0.02 mV for a trip point). It runs the delay at +1 and -1 mV, the trip point with no mismatch at Vicm 0.5 and 0.8 VDD, the attenuator's step with the least bandwidth, and the kit's `.noise` density at the noise bench's held bias (see SG13G2).
    - `python -m surpa.measure.standin` runs the resistor array's row resarray_ratio at every corner on the own netlist that `signoff` refuses (see SG13G2).
-   - `pytest -m extracted` on four test files runs every bench at its own time step and at 2 ps on the extracted netlists at tt and holds the figures together (`tests/test_timestep.py`), compares the own SG13G2 extraction of the comparator and of its mirror image (`tests/test_extract.py`), holds the noise bench's sampled reset noise on node p to kT/C (`tests/test_noise.py`), and holds the mismatch fit's offset estimate to 40 Monte Carlo trip points of a small comparator on each kit (`tests/test_mismatch.py`).
+   - `pytest -m extracted` on five test files runs a cheap case of every bench at its own time step (points a decade for atten) and at the ladder's reference on the extracted netlists at tt and holds the figures together (`tests/test_timestep.py`), runs the stand-in on the resistor array's schematic against `signoff sim` (`tests/test_standin.py`), compares the own SG13G2 extraction of the comparator and of its mirror image (`tests/test_extract.py`), holds the noise bench's sampled reset noise on node p to kT/C (`tests/test_noise.py`), and holds the mismatch fit's offset estimate to 40 Monte Carlo trip points of a small comparator on each kit (`tests/test_mismatch.py`).
 4. `make signoff`: `signoff run` on every configuration in `signoff/`, then `python -m surpa.checks.area`, which compares each comparator's gdstk and KLayout bounding boxes with the area that `signoff` reports.
 
 The target fails when any step fails. `make views` and `make datasheet` are not part of `make test` (see Views). `.ci/run` checks that every tool it uses is on the PATH, installs `python3-venv` with apt-get where the interpreter lacks it, creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending` last.
@@ -352,16 +352,45 @@ Benches are plain ngspice decks in `benches/`, shared by every kit. They take th
 | atten | step_error_db, bw_mhz, step_error_db_0 to _3, bw_mhz_0 to _3 | one AC run a step from 1 kHz to 100 GHz at 100 points a decade; the gain is the differential gain at 1 kHz, and the step error is 20 log10(gain 2^step), so it is read against 0, -6.02, -12.04 and -18.06 dB; the bandwidth is the frequency where the gain first falls to 1/sqrt(2) of that gain; step_error_db is the step error of largest magnitude, with its sign, and bw_mhz the least bandwidth; a step whose corner is missing or lies within two decades of 1 kHz prints neither worst figure and fails the run | AC sweep |
 | atten_decide | wrong, loser_peak, winner_peak | the attenuator's outputs into the comparator's inputs, 10 fF on each comparator output, the clock of the vicm bench; at each step, decisions at +1 mV and -1 mV referred to the comparator (±1 mV 2^step at the attenuator's input), each after a full decision of the other sign at 50 mV referred; the input difference and the code change as the clock's falling edge ends; wrong counts the 8 decisions whose loser passes 0.2 VDD or whose winner stays under 0.8 VDD | 10 ps |
 
-The largest time step is the deck parameter `tstep`. For each bench it is the coarsest of 5, 10, 20 and 50 ps at which every figure stays within 1% of a 2 ps run (0.05 mV for a trip point, and the same count of wrong decisions), on the extracted netlist at tt. The energy bench runs one step finer, at 10 ps, because at 20 ps the SG13G2 EDP and PDP sit 0.96% from the 2 ps run, too close to the bound. `python -m surpa.measure.timestep --kit KIT` runs that ladder, and `make checks` runs each bench at its own step against 2 ps on the extracted netlists of both kits. On SKY130, at commit 7039c1b, the next coarser step missed as follows.
+The largest time step is the deck parameter `tstep`. For each transient bench it is the coarsest of 5, 10, 20 and 50 ps at which every figure stays within 1% of a 2 ps run (0.05 mV for a trip point, and the same count of wrong decisions), at tt on the netlists that sign-off simulates. These are Magic's extraction on SKY130 and the own reduced extraction on SG13G2. The noise bench holds its noise samples for 20 ps, so its time step can't be coarser. Its ladder runs 20 decisions at Vid = 0 with one seed at 5, 10 and 20 ps against a 1 ps run, because at 2 ps ngspice stops with a time step too small at the first clock edge on SKY130. The count of high decisions must stay within one, and the variance of the reset samples on p within 1%. The atten bench is an AC sweep, so its ladder is the number of points a decade, from 100 down to 5 against 200. Only its bandwidth can move, because the step error is read at the sweep's first point.
 
-| Bench | Next coarser step | Worst figure there |
-| --- | --- | --- |
-| delay | 20 ps | loser_peak 1.39% low |
-| energy | 50 ps | edp_fj_ns and pdp_fj 3.32% low |
-| vicm | 20 ps | loser_peak 4.3% low at 0.8 VDD |
-| offset | 20 ps | 0.385 mV high, with wire resistance at 0.8 VDD |
+`python -m surpa.measure.timestep --kit KIT` runs the ladder of every bench, and `make checks` runs each bench at its own step against its reference on both kits (`tests/test_timestep.py`). Three benches are held by their whole deck and by a cheaper case that sets their figure, and `make checks` runs only the cheaper case:
 
-On SG13G2 the same steps hold. The next coarser step gives a loser_peak 1.92% off for delay and up to 2.75% off for vicm, and an EDP and PDP 0.96% off for energy. The trip point on the capacitance-only netlist does not move up to 20 ps and moves by 0.009 mV at 50 ps. These are the runs of `python -m surpa.measure.timestep --kit sg13g2` on the comparator of commit b5347ed, on Magic's extraction of the comparator that `make checks` writes.
+- icmr at its lowest passing Vicm (0.45 VDD on SKY130, 0.35 VDD on SG13G2), whose delay must stay within 1% and whose decisions must not change, because the next lower point never decides
+- atten at step 1, which has the least bandwidth
+- atten_decide at decision 3 with the code held at step 2 from the start, which gives the whole deck's highest loser peak
+
+The table gives the figure furthest from the reference run at each step, over every case of the bench.
+
+| Bench | Kit | Figure | 5 ps | 10 ps | 20 ps | 50 ps | Coarsest within bound |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| delay | SKY130 | loser_peak | 0.08% | 0.33% | 1.003% | 6.5% | 10 ps |
+| delay | SG13G2 | loser_peak | 0.10% | 0.39% | 1.87% | 8.0% | 10 ps |
+| energy | SKY130 | edp_fj_ns, pdp_fj | 0.10% | 0.32% | 0.43% | 3.1% | 20 ps |
+| energy | SG13G2 | edp_fj_ns, pdp_fj | 0.11% | 0.42% | 0.83% | 4.4% | 20 ps |
+| vicm | SKY130 | loser_peak | 0.08% | 0.33% | 2.6% | 10.8% | 10 ps |
+| vicm | SG13G2 | loser_peak | 0.09% | 0.41% | 3.1% | 11.4% | 10 ps |
+| offset | SKY130 | vos_mv | 0 | 0 | 0.018 mV | 0.018 mV | 50 ps |
+| offset | SG13G2 | vos_mv | 0 | 0 | 0.018 mV | 0.028 mV | 50 ps |
+| icmr | SKY130 | fom_fj_ns | 0.10% | 0.32% | 0.43% | 3.1% | 20 ps |
+| icmr | SG13G2 | fom_fj_ns | 0.11% | 0.42% | 0.83% | 4.4% | 20 ps |
+| kickback | SKY130 | kick_mv | 0.07% | 0.41% | 1.61% | 1.32% | 10 ps |
+| kickback | SG13G2 | kick_mv | 0.10% | 0.54% | 1.61% | 1.18% | 10 ps |
+| atten_decide | SKY130 | loser_peak | 0.09% | 0.26% | 1.23% | 6.45% | 10 ps |
+| atten_decide | SG13G2 | loser_peak | 0.08% | 0.41% | 1.61% | 7.0% | 10 ps |
+| noise | SKY130 | reset variance | 0.02% | 0.02% | 0.01% | not run | 20 ps |
+| noise | SG13G2 | reset variance | 0.09% | 0.13% | 0.11% | not run | 20 ps |
+
+Every count of wrong decisions stayed the same at every step, the icmr bench read the same ICMR (0.99 V on SKY130, 0.78 V on SG13G2), and the noise case gave 7 (SKY130) and 8 (SG13G2) high decisions of 20 at every step. The atten bench's least bandwidth moved as follows against 200 points a decade, and 1000 points moved it by less than 0.001% on both kits.
+
+| Kit | 100 | 50 | 20 | 10 | 5 | Coarsest within bound |
+| --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | 0.003% | 0.008% | 0.04% | 0.31% | 1.36% | 10 points a decade |
+| SG13G2 | 0.002% | 0.011% | 0.07% | 0.32% | 0.97% | 5 points a decade |
+
+Every bench holds at its own step on both kits: 10 ps for the transient benches, 20 ps for noise and 100 points a decade for atten. The offset trip points hold at every step. Energy and icmr would hold at 20 ps, but there the SG13G2 EDP, PDP and FOM sit 0.83% from the 2 ps run, too close to the bound. The atten sweep would hold at 10 points a decade on both kits, a tenth of its points. At 5 points the SG13G2 bandwidth sits 0.97% off, at the bound. The ladder runs at tt alone, and the noise ladder runs one point of 20 decisions, not the bench's sweep of 9 points of 200.
+
+These are the runs of `python -m surpa.measure.timestep --kit KIT --extracted DIR --bench BENCH ...`, and of `--bench atten --ladder 1000` for the reference of the atten sweep, with the `surpa/measure/timestep.py` that commit 194174d holds, on the benches and netlists of commit 3cb102e (31131e3 for the delay, energy, vicm and offset rows, which differs only in the SG13G2 attenuator). DIR held copies of the SG13G2 netlists that `make layout` wrote at that commit, and of `signoff extract signoff/strongarm_sky130.toml strongarm strongarm_rc attenuator`. The SG13G2 atten and atten_decide rows are from the same command on the attenuator of commit 69bac4a, whose switch nMOS has 6.8 um a finger.
 
 An ideal clock source takes back on its falling edge what it gave on the rising edge, so the energy bench counts the charge the source delivers while the clock is high, as a driver's pull-up would. After every delay and energy run, `python3 -m surpa.measure.waveform` recomputes the figures in numpy from the run's raw file. Two stretch rows record those figures, and two goals hold them within 1% of the `.meas` figures.
 
