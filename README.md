@@ -601,7 +601,7 @@ A test case that fails stays in the suite as an expected failure, and each is li
 
 ## CI time
 
-The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bin/time`, including the creation of the virtual environment and the installation of the Python packages. The budget is 60 minutes on two cores.
+The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bin/time`, including the creation of the virtual environment and the installation of the Python packages. The budget is 60 minutes on two cores, and 40 minutes after each landing, so that the next block fits.
 
 | Machine | Wall time | Commit |
 | --- | --- | --- |
@@ -611,7 +611,10 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 2 cores (`taskset -c 0,1`) | 6 min 3 s | 7039c1b |
 | 2 cores (`taskset -c 0,1`) | 45 min 2 s | f001b3c |
 | 2 cores (`taskset -c 0,1`) | 60 min 10 s | 617838b |
+| 2 cores (`taskset -c 0,1`) | 37 min 27 s | f3f4e52 |
 
 At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. Commits f42f9a8 and f001b3c add both SG13G2 configurations on the own extractor's netlists, the primitive libraries and the offset, noise, kickback and icmr benches. In its two-core run the SG13G2 comparator's spec group takes 25 min 45 s and its faults 7 min 54 s, against 3 min 1 s and 1 min 19 s on SKY130, because the own extractor's wire resistors make every SG13G2 bench several times slower than Magic's capacitance-only netlists. The offset bisection runs with KLU, which makes it 2 to 3 times faster on netlists with wire resistance and gives the same trip points. The noise benches take 54 s on SKY130 and 5 min 42 s on SG13G2 on eight cores (`signoff sim ... noise --corner tt` at commit f42f9a8).
 
-Commit 617838b adds the attenuator, its benches and the views. In its two-core run the SG13G2 comparator's spec group took 32 min 43 s and the SKY130 one 6 min 42 s, and the whole run took 60 min 10 s, over the budget by 10 s. Other jobs ran on the other six cores during that run. The decision row of the attenuator and comparator was then cut from three corners to one, which takes about 340 s of ngspice time off both kits together.
+Commit 617838b adds the attenuator, its benches and the views. In its two-core run the SG13G2 comparator's spec group took 32 min 43 s and the SKY130 one 6 min 42 s, and the whole run took 60 min 10 s, over the budget by 10 s. Other jobs ran on the other six cores during that run.
+
+From commit 3cb102e the SG13G2 cells are signed off on the own extractor's reduced network, and the attenuator's decision row runs at tt, ss_cold and ff_hot again. In the two-core run at commit f3f4e52 the unit tests took 2 min 54 s, the `pytest -m extracted` step of `make checks` 10 min 5 s, the SKY130 comparator's spec group 6 min 49 s and its faults 1 min 26 s, and the SG13G2 comparator's spec group 10 min 0 s and its faults 3 min 37 s, with other jobs on the other six cores. The whole run took 37 min 27 s.
