@@ -69,7 +69,7 @@ Findings of the first review
      - medium
      - Model loading and the noise bench's single process would take CI past 60 minutes on two cores.
      - Bisection and sweeps stay inside one deck, noise points run in parallel, and CI is timed on two cores.
-     - The two-core CI times in the README. The last one, at commit 617838b, took 60 min 10 s, over the 60-minute budget, and ``signoff/pending`` lists the two-core time until it is measured again. The offset bench bisects inside one deck with KLU, which bisects the own SG13G2 extraction 3.1 times faster than the default solver at the same trip points (``signoff sim signoff/strongarm_sg13g2.toml offset --samples 0 --corner tt`` at commit f42f9a8, without KLU, and at f001b3c, with it). The noise bench runs its nine points as parallel ngspice processes, and each kit's configuration sets its minutes.
+     - The two-core CI times in the README. The run at commit 617838b took 60 min 10 s, over the 60-minute budget. With the own SG13G2 extraction reduced, the run at commit f3f4e52 took 37 min 27 s, within the 40 minutes after a landing. The offset bench bisects inside one deck with KLU, which bisects the own SG13G2 extraction 3.1 times faster than the default solver at the same trip points (``signoff sim signoff/strongarm_sg13g2.toml offset --samples 0 --corner tt`` at commit f42f9a8, without KLU, and at f001b3c, with it). The noise bench runs its nine points as parallel ngspice processes, and each kit's configuration sets its minutes.
 
 Findings of the review of the wire-resistance change
 ----------------------------------------------------
