@@ -209,7 +209,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 | Row | Limit | Figure after extraction | Where |
 | --- | --- | --- | --- |
 | delay at ±1 mV | 1.5 ns | 0.877 ns | worst corner, ss_cold |
-| energy per decision | 250 fJ | 122.3 fJ (EDP 72.7 fJ ns) | tt |
+| energy per decision | 250 fJ | 122.2 fJ (EDP 72.7 fJ ns) | tt |
 | wrong decisions at ±1 mV, vicm 0.5 to 0.8 VDD | 0 | 0 | every corner |
 | delay at 1.08 V (stretch) | 1.5 ns | 1.455 ns | worst corner, ss_cold |
 | wrong decisions at 1.08 V (stretch) | 0 | 0 | ss_cold, ss_hot, ff_hot |
@@ -223,7 +223,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The comparator's figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit d7b3421, on the own extractor's netlist before its reduction. The mirror nets' capacitance comes from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit df17822. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
+The comparator's figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on the own extractor's reduced netlist. The mirror nets' capacitance comes from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit df17822. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
 
 ## The attenuator
 
@@ -330,7 +330,7 @@ The fault input_w_halved leaves two of M1's four fingers as dummies, and both co
 
 The noise fit's sigma has a standard error of 0.019 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. On SKY130, at the bench's bias, the kit's `.noise` and the 4 k T gamma gm sources agree within 2.5%, and the reset switches' sampled noise on node p reads 0.990 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
 
-The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822. The SG13G2 figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit d7b3421, on SURPA's own extractor's netlist before its reduction. The SKY130 noise details come from the noise bench's log of the same SKY130 run, and the SG13G2 standard error and point count from the datasheet.
+The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822. The SG13G2 figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on SURPA's own extractor's reduced netlist. The SKY130 noise details come from the noise bench's log of the same SKY130 run, and the SG13G2 standard error and point count from the datasheet.
 
 ## Benches
 
