@@ -396,6 +396,19 @@ def test_confirmation_holds_the_low_supply_targets(stretch, problem):
     assert search.problems_of("sky130", rows, (True, ["rc offset: pass"]), stretch) == []
 
 
+def test_confirmation_says_whether_the_design_file_holds_the_sizes():
+    fixed = search.fixed_devices("sg13g2")
+    other = dict(fixed, reset=design.Device(fixed["reset"].w_um + 0.01, fixed["reset"].l_um, 1))
+    rows = {name: (1.0, "at most 2", "pass", "") for name in search.BINDING_ROWS}
+    for devices, line in ((fixed, "These sizes are the [strongarm] table of designs/strongarm_sg13g2.toml."),
+                          (other, "The sizes below are not yet in the design file.")):
+        record = {"trial": 7, "devices": devices, "folder": "confirm_7", "commands": ["signoff run"], "rows": rows,
+                  "rc": None, "passed": True, "problems": [], "estimates": {}}
+        text = search.confirmation_text("sg13g2", [record], "confirm", "run", {}, "abc1234", fixed)
+        print(text)
+        assert line in text.splitlines()
+
+
 @pytest.mark.parametrize("kit_name", KITS)
 def test_study_can_start_from_the_design_file(kit_name):
     fixed = search.fixed_devices(kit_name)

@@ -745,8 +745,9 @@ ESTIMATES = {"delay": "delay_ns", "offset": "offset_mv", "noise": "noise_mv", "e
              "area": "area_um2"}
 
 
-def confirmation_text(kit_name, records, command, search_command, ranking_data, revision=None):
+def confirmation_text(kit_name, records, command, search_command, ranking_data, revision=None, design_devices=None):
     chosen = next((record for record in records if record["passed"]), None)
+    design_devices = design_devices or fixed_devices(kit_name)
     lines = [f"# Confirmation of the area search on {kit_name.upper() if kit_name == 'sky130' else 'SG13G2'}", ""]
     if not records:
         lines += [f"The search found no feasible trial in {ranking_data.get('trials')} trials, so nothing was "
@@ -759,7 +760,9 @@ def confirmation_text(kit_name, records, command, search_command, ranking_data, 
         lines += [f"Trial {chosen['trial']} of the ranking is confirmed. Its layout was built, extracted and run on "
                   "every binding row of the specification with `signoff` in a copy of the project"
                   + (", and the own RC offset check was run on its layout and mirror image." if kit_name == "sky130" else "."),
-                  "The sizes below are not yet in the design file.", ""]
+                  f"These sizes are the [strongarm] table of designs/strongarm_{kit_name}.toml."
+                  if design_table(chosen["devices"]) == design_table(design_devices)
+                  else "The sizes below are not yet in the design file.", ""]
     else:
         lines += ["No trial of the ranking was confirmed. The sizes in the design file stay as they are.", ""]
     for record in records:
