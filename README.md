@@ -121,16 +121,16 @@ python -m surpa.sizing.search run --kit sg13g2 --trials 200 --seed 2 --workers 1
     --storage postgresql://surpa@dbhost/surpa --study-name strongarm_sg13g2
 ```
 
-| Kit | Feasible trials of 100 | Signed-off sizing | Hand baseline |
-| --- | --- | --- | --- |
-| SG13G2 | 66 | trial 72, 235.2 um2 | 254.9 um2 |
-| SKY130 | 23 | trial 86, 216.0 um2 | 403.6 um2 |
+| Kit | Feasible trials of 100 | Design's sizing | Confirmed by the rerun | Hand baseline |
+| --- | --- | --- | --- | --- |
+| SG13G2 | 53 | 235.2 um2 (trial 0) | trial 0 | 254.9 um2 |
+| SKY130 | 23 | 216.0 um2 (trial 0) | trial 81, 215.9 um2 | 403.6 um2 |
 
-On SG13G2 the least-area trial (95, 232.7 um2) met every binding row after extraction but read 1.516 ns at 0.9 VDD and ss_cold, over the 1.5 ns search target, so trial 72 was taken, whose estimate had 4.5% margin there. `designs/strongarm_<kit>.confirm.md` records each confirmation with its runs.
+The search's first trial is the design file's own sizes, so each run draws other trials than the run that found those sizes. The sizes come from earlier runs of the same commands (trial 72 on SG13G2 and trial 86 on SKY130), and both searches and their confirmations were run again at commit 3cb102e. `designs/strongarm_<kit>.confirm.md` is the output of that confirmation, with its commands and runs. A confirmation runs the spec group of `signoff run` (`--only spec`) on each trial's extracted layout, and on SKY130 the own RC offset check as well.
 
-On SKY130 the low-supply targets can't be met together with the energy target. The first SKY130 run held every target and found no feasible trial in 100. Every trial in it that decided within 1.5 ns at 1.62 V and ss_cold took 309 fJ or more at tt, over the specification's 250 fJ as well, because the input pair runs near threshold there and only a wide pair is fast enough. A benchmark of 180 more trials (30 each for TPE and random sampling on seeds 1 to 3) found none either. Energy is a binding row and the 0.9 VDD rows are stretch rows, so the SKY130 search holds the binding targets alone and prints the 0.9 VDD figures beside them (`HELD_APART` in `surpa/sizing/search.py`). Its least-area trial, 75 (215.9 um2), met every binding row after extraction but read -0.308 mV in the RC offset check at 0.8 VDD, so trial 86 was taken. At 1.62 V and ss_cold the signed-off comparator still does not decide within the half clock period, and `signoff/pending` lists the two stretch rows with their figures.
+On SG13G2 the design's sizes rank first and are confirmed at the first try. On SKY130 they rank fourth. The confirmation tried trials 82 and 77, which met every binding row but read -0.313 and -0.322 mV in the RC offset check at 0.8 VDD, and confirmed trial 81 (215.9 um2), whose offset row reads -37.78 mV against the ±40 mV limit. The design keeps its own sizes, whose offset row reads 25.0 mV for 0.1 um2 more (see Figures).
 
-The SG13G2 figures come from `python -m surpa.sizing.search run --kit sg13g2 --trials 100 --seed 1 --workers 2 --restart` on the working tree after commit bd177e2 and from `signoff run` of trials 95 and 72 on copies of the project. The SKY130 figures come from `python -m surpa.sizing.search run --kit sky130 --trials 100 --seed 1 --workers 6 --restart` and `python -m surpa.sizing.search confirm --kit sky130 --jobs 4` on the working tree after commit 2cc1385, and the first SKY130 run from the working tree after commit bd177e2, before the search started from the design file's sizes.
+On SKY130 the low-supply targets can't be met together with the energy target, so the SKY130 search holds the binding targets alone and prints the 0.9 VDD figures beside them (`HELD_APART` in `surpa/sizing/search.py`). Energy is a binding row and the 0.9 VDD rows are stretch rows. At 1.62 V and ss_cold the signed-off comparator does not decide within the half clock period, and `signoff/pending` lists the two stretch rows with their figures and the three attempts behind them.
 
 ### Benchmark
 
