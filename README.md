@@ -126,7 +126,7 @@ python -m surpa.sizing.search run --kit sg13g2 --trials 200 --seed 2 --workers 1
 | SG13G2 | 53 | 235.2 um2 (trial 0) | trial 0 | 254.9 um2 |
 | SKY130 | 23 | 216.0 um2 (trial 0) | trial 81, 215.9 um2 | 403.6 um2 |
 
-The search's first trial is the design file's own sizes, so each run draws other trials than the run that found those sizes. The sizes come from earlier runs of the same commands (trial 72 on SG13G2 and trial 86 on SKY130), and both searches and their confirmations were run again at commit 3cb102e. `designs/strongarm_<kit>.confirm.md` is the output of that confirmation, with its commands and runs. A confirmation runs the spec group of `signoff run` (`--only spec`) on each trial's extracted layout, and on SKY130 the own RC offset check as well.
+The search's first trial is the design file's own sizes, so each run draws other trials than the run that found those sizes. The sizes come from earlier runs of the same commands (trial 72 on SG13G2 and trial 86 on SKY130). Both searches were run again at commit 3cb102e, and their confirmations at 3cb102e (SKY130) and 754f980 (SG13G2), which adds only the record's line on whether the design file holds the confirmed sizes. `designs/strongarm_<kit>.confirm.md` is the output of each confirmation, with its commands and runs. A confirmation runs the spec group of `signoff run` (`--only spec`) on each trial's extracted layout, and on SKY130 the own RC offset check as well.
 
 On SG13G2 the design's sizes rank first and are confirmed at the first try. On SKY130 they rank fourth. The confirmation tried trials 82 and 77, which met every binding row but read -0.313 and -0.322 mV in the RC offset check at 0.8 VDD, and confirmed trial 81 (215.9 um2), whose offset row reads -37.78 mV against the ±40 mV limit. The design keeps its own sizes, whose offset row reads 25.0 mV for 0.1 um2 more (see Figures).
 
