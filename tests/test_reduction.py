@@ -82,8 +82,23 @@ def test_millivolt_figure_near_zero_keeps_its_floor(tmp_path, value, passed):
 
 
 def test_value_that_one_run_lacks_fails():
-    with pytest.raises(ReductionCheckError, match="differ in their values"):
-        reduction.compare_values({("delay", "tt"): (0.6, "ns")}, {("delay", "ss_cold"): (0.9, "ns")})
+    found = reduction.compare_values({("delay", "tt"): (0.6, "ns")}, {("delay", "ss_cold"): (0.9, "ns")})
+    print([comparison.line() for comparison in found])
+    assert [comparison.passed for comparison in found] == [False, False]
+    text = reduction.record(found, "python -m surpa.measure.reduction --full record.md", "abc1234",
+                            ["whole network, atten_decide tt: ngspice had not finished after 30 minutes"])
+    print(text)
+    assert "| delay at tt | 0.6 | no value | | | not compared |" in text
+    assert "0 of 0 compared values within their bounds, and 2 of 2 not compared" in text
+    assert "- whole network, atten_decide tt: ngspice had not finished after 30 minutes" in text
+
+
+def test_runs_without_a_value_are_read_from_the_log():
+    log = ("atten_decide tt: ngspice had not finished after 30 minutes (patience = 3); see run.log\n"
+           "row atten_decision, not measured: 3 of 3 runs gave no value: at tt, ngspice had not finished\n"
+           "row delay, met: 0.877 ns (at most 1.5) at ss_cold\n")
+    assert reduction.unrun(log) == ["atten_decide tt: ngspice had not finished after 30 minutes (patience = 3); "
+                                    "see run.log"]
 
 
 @pytest.mark.parametrize("lines, message", [([], "holds no values"), (["delay,tt,fast,ns"], "can't be read")])

@@ -53,15 +53,22 @@ class Comparison:
 
     @property
     def difference(self):
+        if self.whole is None or self.reduced is None:
+            return None
         return self.reduced - self.whole
 
     @property
     def passed(self):
+        if self.difference is None:
+            return False
         if self.relative is not None:
             return abs(self.difference) <= self.relative * abs(self.whole)
         return abs(self.difference) <= self.absolute
 
     def line(self):
+        if self.difference is None:
+            shown = [f"{value:.6g}" if value is not None else "no value" for value in (self.whole, self.reduced)]
+            return f"FAIL {self.name}: whole {shown[0]}, reduced {shown[1]}, not compared"
         bound = f"{self.relative:.1%}" if self.relative is not None else f"{self.absolute:g} {self.unit}"
         share = f" ({self.difference / self.whole:+.3%})" if self.whole else ""
         return (f"{'pass' if self.passed else 'FAIL'} {self.name}: whole {self.whole:.6g} {self.unit}, reduced "
@@ -245,20 +252,30 @@ def read_values(path):
 
 
 def compare_values(whole, small):
-    """A Comparison of each row and corner that both runs give; raise where one gives a value the other lacks."""
-    if set(whole) != set(small):
-        raise ReductionCheckError(f"the runs differ in their values: {sorted(set(whole) ^ set(small))}")
+    """A Comparison of each row and corner that either run gives; one that a run lacks fails."""
     found = []
-    for key in sorted(whole):
-        (first, unit), (second, _) = whole[key], small[key]
-        bound = max(RELATIVE * abs(first), FLOORS.get(unit, 0.0))
+    for key in sorted(set(whole) | set(small)):
+        first, unit = whole.get(key, (None, None))
+        second, other_unit = small.get(key, (None, None))
+        unit = unit or other_unit
+        bound = max(RELATIVE * abs(first), FLOORS.get(unit, 0.0)) if first is not None else None
         found.append(Comparison(f"{key[0]} at {key[1]}", unit, first, second, absolute=bound))
     return found
 
 
-def full(work, jobs):
-    """Every bench of both SG13G2 configurations through signoff sim, on the whole and the reduced networks."""
-    found = []
+def unrun(log):
+    """The lines of a signoff sim log that name a run with no value."""
+    return [line.strip() for line in log.splitlines()
+            if "gave no value" not in line and re.match(r"^\S+ \S+: .*(had not finished|exited with|failed)", line)]
+
+
+def full(work, jobs, reuse=False):
+    """Every bench of both SG13G2 configurations through signoff sim, on the whole and the reduced networks.
+
+    With REUSE, a configuration and network whose values and log the folder already holds is read
+    and not run again.
+    """
+    found, missing = [], []
     for config, cells in CONFIGS.items():
         write_netlists(work, cells)
         path = ROOT / "signoff" / f"{config}.toml"
@@ -269,15 +286,20 @@ def full(work, jobs):
             out = work / "full" / config / version
             command = ["signoff", "sim", "-D", f"own_extraction={work / version}/{{cell}}.spice", "-j", str(jobs),
                        "--out", str(out), str(path.relative_to(ROOT)), *benches]
-            print(" ".join(command), flush=True)
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-            (work / "full" / f"{config}_{version}.log").write_text(done.stdout + done.stderr)
+            log = work / "full" / f"{config}_{version}.log"
+            if reuse and log.is_file() and (out / "spec" / "values.csv").is_file():
+                print(f"reading {out}", flush=True)
+            else:
+                print(" ".join(command), flush=True)
+                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+                log.write_text(done.stdout + done.stderr)
             values[version] = read_values(out / "spec" / "values.csv")
+            missing += [f"{version} network, {line}" for line in unrun(log.read_text())]
         found += compare_values(values["whole"], values["reduced"])
-    return found
+    return found, missing
 
 
-def record(comparisons, command, revision):
+def record(comparisons, command, revision, missing=()):
     """The committed record of a full comparison."""
     lines = ["# Reduced against whole own extraction on SG13G2", "",
              f"This record is the output of `{command}` at commit {revision}. It runs every bench of "
@@ -287,11 +309,20 @@ def record(comparisons, command, revision):
              f"({', '.join(f'{value:.4g} {unit}' for unit, value in FLOORS.items())}).", "",
              "| Row and corner | Whole | Reduced | Difference | Bound | Status |", "| --- | --- | --- | --- | --- | --- |"]
     for comparison in comparisons:
+        if comparison.difference is None:
+            shown = [f"{value:.6g}" if value is not None else "no value" for value in (comparison.whole, comparison.reduced)]
+            lines.append(f"| {comparison.name} | {shown[0]} | {shown[1]} | | | not compared |")
+            continue
         lines.append(f"| {comparison.name} | {comparison.whole:.6g} {comparison.unit} | {comparison.reduced:.6g} | "
                      f"{comparison.difference:+.3g} | {comparison.absolute:.3g} | "
                      f"{'pass' if comparison.passed else 'FAIL'} |")
-    failed = sum(not comparison.passed for comparison in comparisons)
-    lines += ["", f"{len(comparisons) - failed} of {len(comparisons)} values within their bounds."]
+    compared = [comparison for comparison in comparisons if comparison.difference is not None]
+    failed = sum(not comparison.passed for comparison in compared)
+    lines += ["", f"{len(compared) - failed} of {len(compared)} compared values within their bounds, and "
+              f"{len(comparisons) - len(compared)} of {len(comparisons)} not compared because a run gave no value."]
+    if missing:
+        lines += ["", "The runs that gave no value, as `signoff sim` reported them:", ""]
+        lines += [f"- {line}" for line in missing]
     return "\n".join(lines) + "\n"
 
 
@@ -301,14 +332,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="ngspice runs at a time (default: one a core)")
     parser.add_argument("--full", type=Path, metavar="RECORD",
                         help="run every bench of both configurations through signoff sim and write the record here")
+    parser.add_argument("--reuse", action="store_true", help="with --full, read the runs that the work folder holds")
     arguments = parser.parse_args(argv)
     try:
         if arguments.full:
-            comparisons = full(arguments.work.resolve(), arguments.jobs or len(os.sched_getaffinity(0)))
+            comparisons, missing = full(arguments.work.resolve(), arguments.jobs or len(os.sched_getaffinity(0)),
+                                        arguments.reuse)
             revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                                       text=True).stdout.strip() or "unknown"
-            arguments.full.write_text(record(comparisons, "python -m surpa.measure.reduction --full "
-                                             f"{arguments.full}", revision))
+            command = "python -m surpa.measure.reduction " + " ".join(argv if argv is not None else sys.argv[1:])
+            arguments.full.write_text(record(comparisons, command, revision, missing))
         else:
             comparisons = measure(arguments.work, arguments.jobs)
     except (ReductionCheckError, ngspice.SimulationError) as error:
