@@ -96,9 +96,13 @@ def test_value_that_one_run_lacks_fails():
 def test_runs_without_a_value_are_read_from_the_log():
     log = ("atten_decide tt: ngspice had not finished after 30 minutes (patience = 3); see run.log\n"
            "row atten_decision, not measured: 3 of 3 runs gave no value: at tt, ngspice had not finished\n"
+           "resarray tt: resistor_array.spice is not an extraction of this cell: it holds 3.358 fF of wiring\n"
+           "atten ss_cold: corner_hz=1.039e+08..1.1743e+08, step_error_db=0.0019621, bw_mhz=103.9\n"
            "row delay, met: 0.877 ns (at most 1.5) at ss_cold\n")
     assert reduction.unrun(log) == ["atten_decide tt: ngspice had not finished after 30 minutes (patience = 3); "
-                                    "see run.log"]
+                                    "see run.log",
+                                    "resarray tt: resistor_array.spice is not an extraction of this cell: it holds "
+                                    "3.358 fF of wiring"]
 
 
 @pytest.mark.parametrize("lines, message", [([], "holds no values"), (["delay,tt,fast,ns"], "can't be read")])

@@ -264,9 +264,14 @@ def compare_values(whole, small):
 
 
 def unrun(log):
-    """The lines of a signoff sim log that name a run with no value."""
-    return [line.strip() for line in log.splitlines()
-            if "gave no value" not in line and re.match(r"^\S+ \S+: .*(had not finished|exited with|failed)", line)]
+    """The lines of a signoff sim log that name a run with no value: a bench and corner followed by
+    a message, where a run that worked prints its figures as name=value."""
+    found = []
+    for line in log.splitlines():
+        match = re.match(r"^(\S+) (\S+): (.*)$", line)
+        if match and match.group(1) != "row" and not re.match(r"[\w.]+=\S", match.group(3)):
+            found.append(line.strip())
+    return found
 
 
 def full(work, jobs, reuse=False):
@@ -308,6 +313,9 @@ def record(comparisons, command, revision, missing=()):
              "simulates, and holds each value within 0.5% of the whole network's or within the unit's floor "
              f"({', '.join(f'{value:.4g} {unit}' for unit, value in FLOORS.items())}).", "",
              "| Row and corner | Whole | Reduced | Difference | Bound | Status |", "| --- | --- | --- | --- | --- | --- |"]
+    if "--reuse" in command.split():
+        lines[2] += (" With --reuse, the runs that the work folder already held, from an earlier call of the same "
+                     "command, were read and not run again.")
     for comparison in comparisons:
         if comparison.difference is None:
             shown = [f"{value:.6g}" if value is not None else "no value" for value in (comparison.whole, comparison.reduced)]
