@@ -164,3 +164,17 @@ def test_garbled_include_fails(tmp_path, include, message):
     config.write_text(f"include = {include}\n".replace('"config.toml"', f'"{config}"'))
     with pytest.raises(StandInError, match=message):
         standin.load(config, "divider_ratio")
+
+
+def test_deck_takes_the_corner_supply_on_its_own_param_line():
+    # the divider deck sets vdd=1.8 itself, which would override a header's value
+    _, corners, _, deck = standin.load(ROOT / CONFIG, "divider_ratio")
+    text = standin.deck_at(deck, "divider", ROOT / CASES / "divider.spice", "sg13g2", corners[1])
+    print(text)
+    assert ".param vdd=1.08\n" in text and "vdd=1.8" not in text
+
+
+def test_edit_that_matches_no_line_fails():
+    _, corners, _, deck = standin.load(ROOT / CONFIG, "divider_ratio")
+    with pytest.raises(StandInError, match="0 lines"):
+        standin.deck_at(deck, "divider", ROOT / CASES / "divider.spice", "sg13g2", corners[0], [(r"^\.tran .*$", "")])

@@ -15,7 +15,8 @@ from pathlib import Path
 from surpa import kit as kits
 from surpa.extract import netlist as writer
 from surpa.extract.extractor import COUPLING_UM, SEGMENT_UM, ExtractionError, extract, reduced
-from surpa.measure import rc_offset
+from surpa.measure import rc_offset, standin
+from surpa.measure.timestep import decision_step
 from surpa.sim import ngspice
 from surpa.sim.raw import RawFileError
 
@@ -301,7 +302,38 @@ def full(work, jobs, reuse=False):
             values[version] = read_values(out / "spec" / "values.csv")
             missing += [f"{version} network, {line}" for line in unrun(log.read_text())]
         found += compare_values(values["whole"], values["reduced"])
+    try:
+        found += decision_runs(work, jobs)
+    except standin.StandInError as error:
+        raise ReductionCheckError(f"atten_decide: {error}") from None
     return found, missing
+
+
+# the decision row's cheap case of the time-step tests, at the row's corners, for the whole network,
+# on which the full deck takes over signoff's 30 minutes a run
+DECISION_STEP = 2
+
+
+def decision_runs(work, jobs):
+    """wrong, loser_peak and winner_peak of the atten_decide deck's cheap case on both networks."""
+    config = ROOT / "signoff" / "strongarm_sg13g2.toml"
+    kit, corners, _, bench = standin.load(config, "atten_decision")
+    runs = {}
+    for version in ("whole", "reduced"):
+        cells = work / version / "atten_decide_cells.spice"
+        cells.write_text("".join((work / version / f"{cell}.spice").read_text() for cell in ("attenuator", "strongarm")))
+        for corner in corners:
+            deck = standin.deck_at(bench, "attenuator", cells, kit, corner, decision_step(DECISION_STEP))
+            runs[(version, corner["name"])] = (deck, work / "full" / "atten_decide" / version / corner["name"])
+    outputs = run(runs, jobs)
+    found = []
+    for corner in corners:
+        for name, tolerance in (("wrong", None), ("loser_peak", RELATIVE), ("winner_peak", RELATIVE)):
+            whole, small = (figure(outputs, (version, corner["name"]), name) for version in ("whole", "reduced"))
+            label = f"atten_decide {name}, step {DECISION_STEP} decision 3 alone, at {corner['name']}"
+            found.append(Comparison(label, "V" if tolerance else "", whole, small,
+                                    absolute=tolerance * abs(whole) if tolerance else 0.0))
+    return found
 
 
 def record(comparisons, command, revision, missing=()):
@@ -311,7 +343,10 @@ def record(comparisons, command, revision, missing=()):
              "signoff/strongarm_sg13g2.toml and signoff/primitives_sg13g2.toml with `signoff sim` at each row's "
              "corners and samples, once on the whole own extraction and once on the reduced one that sign-off "
              "simulates, and holds each value within 0.5% of the whole network's or within the unit's floor "
-             f"({', '.join(f'{value:.4g} {unit}' for unit, value in FLOORS.items())}).", "",
+             f"({', '.join(f'{value:.4g} {unit}' for unit, value in FLOORS.items())}). The attenuator's decision "
+             "deck is also run in the cheap case of the time-step tests, one decision at one step, at its row's "
+             "corners with ngspice, because the whole deck takes longer than signoff's 30 minutes a run on the "
+             "whole network.", "",
              "| Row and corner | Whole | Reduced | Difference | Bound | Status |", "| --- | --- | --- | --- | --- | --- |"]
     if "--reuse" in command.split():
         lines[2] += (" With --reuse, the runs that the work folder already held, from an earlier call of the same "

@@ -1,6 +1,7 @@
 """A specification row run on an own netlist that signoff refuses."""
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -73,6 +74,18 @@ def header(kit, corner):
     return lines + f".param vdd={corner['vdd']}\n"
 
 
+def deck_at(bench, cell, netlist, kit, corner, edits=()):
+    """The bench deck at CORNER, with the supply set on the deck's own .param line where it has one."""
+    params = {"vdd": corner["vdd"]} if re.search(r"^\.param\b.*\bvdd=", Path(bench).read_text(), re.M | re.I) else None
+    deck = ngspice.bench_deck(bench, cell, netlist, None, params)
+    for pattern, replacement in edits:
+        deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise StandInError(f"{bench} has {count} lines that match {pattern!r}, not one")
+    title, rest = deck.split("\n", 1)
+    return f"{title}\n{header(kit, corner)}{rest}"
+
+
 def judge(row, values):
     """Lines for each corner's value and whether every one is within the row's limits."""
     lines, passed = [], True
@@ -100,11 +113,7 @@ def measure(config_path, row_name, cell, netlist, work, workers=None):
     if not Path(netlist).is_file():
         raise StandInError(f"{netlist} does not exist")
     figure = row["figure"].split(".", 1)[1]
-    jobs = {}
-    for corner in corners:
-        deck = ngspice.bench_deck(bench, cell, netlist, None)
-        title, rest = deck.split("\n", 1)
-        jobs[corner["name"]] = (f"{title}\n{header(kit, corner)}{rest}", Path(work) / corner["name"])
+    jobs = {corner["name"]: (deck_at(bench, cell, netlist, kit, corner), Path(work) / corner["name"]) for corner in corners}
     outputs = ngspice.run_all(jobs, workers)
     values = {}
     for name, output in outputs.items():
