@@ -139,7 +139,7 @@ After the first release's blocks landed, the plan was changed to reduce the netw
      - high
      - Holding every bench at tt on the reduced netlist against the unreduced one in CI reruns what the reduction saves: the 40-sample offset (12 min 10 s on one core), the noise sweep (5 min 42 s on eight cores) and the attenuator (210 s a run), about 20 minutes on two cores.
      - CI compares the two netlists at one cheap point for each kind of figure. The full comparison of every bench runs outside CI whenever the extractor changes, and its record is committed.
-     - Covered but for the attenuator's decision row. ``python -m surpa.measure.reduction`` in ``make checks`` holds the reduced netlist to the whole one within 0.5% and 0.02 mV on a delay run at ±1 mV, the trip point with no mismatch at 0.5 and 0.8 VDD, the bandwidth and gain of the attenuator's slowest step and one ``.noise`` density at the noise bench's bias, and ``tests/test_reduction.py`` covers its bounds and failures. Its ``--full RECORD`` runs every bench of both SG13G2 configurations on each netlist, and ``doc/reduction_sg13g2.md`` is its record at commit 8501ae8: 124 of 124 compared values lie within their bounds. The whole network's atten_decide runs did not finish within signoff's 30 minutes a run, so the attenuator's decision row has no comparison of the two networks, and the resistor array's row, which signoff refuses on both netlists, is not compared.
+     - Covered, the decision row on its cheap case. ``python -m surpa.measure.reduction`` in ``make checks`` holds the reduced netlist to the whole one within 0.5% and 0.02 mV on a delay run at ±1 mV, the trip point with no mismatch at 0.5 and 0.8 VDD, the bandwidth and gain of the attenuator's slowest step and one ``.noise`` density at the noise bench's bias, and ``tests/test_reduction.py`` covers its bounds and failures. Its ``--full RECORD`` runs every bench of both SG13G2 configurations on each netlist, and ``doc/reduction_sg13g2.md`` is its record at commit 2b7f6b6: 133 of 133 compared values lie within their bounds. The whole network's full atten_decide runs do not finish within signoff's 30 minutes a run, so the decision row is compared on that deck's cheap case of the time-step tests at its three corners, and the resistor array's row, which signoff refuses on both netlists, is not compared.
    * - DR-20
      - medium
      - Ties in connection count broken by piece number, which follows position, keep a different piece of a strap across the axis in the layout than in its mirror image. Giving a removed node's capacitance to its strongest neighbour puts 8.5 of a nine-piece chain's capacitance on one end, and the mirror image reverses it.

@@ -204,7 +204,7 @@ The extractor cuts every wire into pieces of at most 1 um, which gives the compa
 
 At commit 988985d, `python -m surpa.measure.reduction` reads the same figures on both networks within 0.005%: delay 0.601159 against 0.601180 ns at +1 mV, trip points of +0.0955 and +0.3610 mV at Vicm 0.5 and 0.8 VDD on both, 215.373 against 215.374 MHz at the attenuator's slowest step, and an input-referred `.noise` density of 39.165 against 39.166 nV^2/Hz.
 
-`python -m surpa.measure.reduction --full RECORD` runs every bench of both SG13G2 configurations through `signoff sim` at every corner and sample on both networks, outside CI, and `doc/reduction_sg13g2.md` is its record. All 124 values that both networks gave agree within their bounds. The comparator's and attenuator's runs were made by the call at commit 623688e and the primitives' by the call at 16b5dcb, and the record was written from them with `--reuse` at 8501ae8. On the whole network the three atten_decide runs did not finish within signoff's 30 minutes a run, and signoff refuses the resistor array's netlists, so those rows are not compared there. Run it again whenever the extractor changes.
+`python -m surpa.measure.reduction --full RECORD` runs every bench of both SG13G2 configurations through `signoff sim` at every corner and sample on both networks, outside CI, and `doc/reduction_sg13g2.md` is its record. On the whole network the atten_decide deck takes longer than signoff's 30 minutes a run, so the command also runs that deck's cheap case of the time-step tests (one decision at step 2) at the row's three corners on both networks. All 133 values that both networks gave agree within their bounds. The comparator's and attenuator's `signoff sim` runs were made by the call at commit 623688e, the primitives' by the call at 16b5dcb, and the decision runs and the record by the call with `--reuse` at 2b7f6b6. Signoff refuses the resistor array's netlists, so its row is not compared there. Run the command again whenever the extractor changes.
 
 The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area search (see Sizing). The lv nMOS threshold rises at the shortest lengths. At ss_cold and a gate voltage of VDD/2, the fitted threshold is 0.534 V at a length of 0.13 um against 0.496 V at 0.3 um, and the conductance at 50 mV across the device is 45.7 uS against 161.1 uS a um of width (`vth_v` and `ghalf_us_per_um` in `designs/model_sg13g2.toml`, which `python -m surpa.sizing.model --kit sg13g2 --fit` writes with the same values at commit df17822). The search keeps the input pair at 0.32 um and the nMOS latch at 0.22 um. The primitives' reference sizes are in `designs/primitives_sg13g2.toml`. Their configuration `signoff/primitives_sg13g2.toml` passes every check but the resistor array's extraction and row, which stay open as 'tool:' rows.
 

@@ -1,6 +1,6 @@
 # Reduced against whole own extraction on SG13G2
 
-This record is the output of `python -m surpa.measure.reduction --work build/reduction --jobs 4 --full doc/reduction_sg13g2.md --reuse` at commit 8501ae8. It runs every bench of signoff/strongarm_sg13g2.toml and signoff/primitives_sg13g2.toml with `signoff sim` at each row's corners and samples, once on the whole own extraction and once on the reduced one that sign-off simulates, and holds each value within 0.5% of the whole network's or within the unit's floor (0.02 mV, 0.04332 dB, 0.01 %). With --reuse, the runs that the work folder already held, from an earlier call of the same command, were read and not run again.
+This record is the output of `python -m surpa.measure.reduction --work build/reduction --jobs 4 --full doc/reduction_sg13g2.md --reuse` at commit 2b7f6b6. It runs every bench of signoff/strongarm_sg13g2.toml and signoff/primitives_sg13g2.toml with `signoff sim` at each row's corners and samples, once on the whole own extraction and once on the reduced one that sign-off simulates, and holds each value within 0.5% of the whole network's or within the unit's floor (0.02 mV, 0.04332 dB, 0.01 %). The attenuator's decision deck is also run in the cheap case of the time-step tests, one decision at one step, at its row's corners with ngspice, because the whole deck takes longer than signoff's 30 minutes a run on the whole network. With --reuse, the runs that the work folder already held, from an earlier call of the same command, were read and not run again.
 
 | Row and corner | Whole | Reduced | Difference | Bound | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -131,8 +131,17 @@ This record is the output of `python -m surpa.measure.reduction --work build/red
 | tgate_ron at ss_cold | 24467.7 ohm | 24467.7 | -0.000445 | 122 | pass |
 | tgate_ron at ss_hot | 6048.35 ohm | 6048.35 | -2.38e-05 | 30.2 | pass |
 | tgate_ron at tt | 5117.46 ohm | 5117.46 | -4.04e-05 | 25.6 | pass |
+| atten_decide wrong, step 2 decision 3 alone, at tt | 0  | 0 | +0 | 0 | pass |
+| atten_decide loser_peak, step 2 decision 3 alone, at tt | 0.110697 V | 0.110735 | +3.81e-05 | 0.000553 | pass |
+| atten_decide winner_peak, step 2 decision 3 alone, at tt | 1.2 V | 1.2 | +0 | 0.006 | pass |
+| atten_decide wrong, step 2 decision 3 alone, at ss_cold | 0  | 0 | +0 | 0 | pass |
+| atten_decide loser_peak, step 2 decision 3 alone, at ss_cold | 0.0476933 V | 0.0477112 | +1.79e-05 | 0.000238 | pass |
+| atten_decide winner_peak, step 2 decision 3 alone, at ss_cold | 1.2 V | 1.2 | +0 | 0.006 | pass |
+| atten_decide wrong, step 2 decision 3 alone, at ff_hot | 0  | 0 | +0 | 0 | pass |
+| atten_decide loser_peak, step 2 decision 3 alone, at ff_hot | 0.173323 V | 0.17337 | +4.65e-05 | 0.000867 | pass |
+| atten_decide winner_peak, step 2 decision 3 alone, at ff_hot | 1.19999 V | 1.19999 | +0 | 0.006 | pass |
 
-124 of 124 compared values within their bounds, and 3 of 127 not compared because a run gave no value.
+133 of 133 compared values within their bounds, and 3 of 136 not compared because a run gave no value.
 
 The runs that gave no value, as `signoff sim` reported them:
 
