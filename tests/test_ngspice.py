@@ -217,3 +217,15 @@ def test_sg13g2_header_keeps_typical_passives_by_default():
 def test_passive_corner_that_the_kit_lacks_fails(kit, passives, message):
     with pytest.raises(ngspice.SimulationError, match=message):
         ngspice.model_header(kit, 27, "tt", passives=passives)
+
+
+# deck edits
+
+@pytest.mark.parametrize("text, count", [("foreach k 3 5\n", 0), ("foreach k 3 5 7\nforeach k 3 5 7\n", 2)])
+def test_edit_that_does_not_match_one_line_fails(text, count):
+    with pytest.raises(SimulationError, match=f"matches {count} lines, not one"):
+        ngspice.edited(text, [(r"^foreach k 3 5 7$", "foreach k 3")])
+
+
+def test_edits_apply_in_turn():
+    assert ngspice.edited("a 1\nb 2\n", [(r"^a 1$", "a 3"), (r"^a 3$", "a 4")]) == "a 4\nb 2\n"

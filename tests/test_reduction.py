@@ -32,7 +32,7 @@ def test_relative_bound_follows_the_whole_network():
 
 @pytest.mark.parametrize("deck, count", [("foreach step 1 2\n", 0), ("foreach step 0 1 2 3\n" * 2, 2)])
 def test_edit_that_does_not_match_one_line_fails(deck, count):
-    with pytest.raises(ReductionCheckError, match=f"has {count} lines"):
+    with pytest.raises(ReductionCheckError, match=f"matches {count} lines"):
         reduction.edited(deck, [(r"^foreach step 0 1 2 3$", "foreach step 1")])
 
 

@@ -176,5 +176,5 @@ def test_deck_takes_the_corner_supply_on_its_own_param_line():
 
 def test_edit_that_matches_no_line_fails():
     _, corners, _, deck = standin.load(ROOT / CONFIG, "divider_ratio")
-    with pytest.raises(StandInError, match="0 lines"):
+    with pytest.raises(StandInError, match="matches 0 lines"):
         standin.deck_at(deck, "divider", ROOT / CASES / "divider.spice", "sg13g2", corners[0], [(r"^\.tran .*$", "")])

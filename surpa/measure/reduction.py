@@ -102,11 +102,10 @@ def write_netlists(work, cells, build=BUILD):
 
 def edited(deck, edits):
     """DECK with each (pattern, replacement) applied to exactly one line."""
-    for pattern, replacement in edits:
-        deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
-        if count != 1:
-            raise ReductionCheckError(f"the deck has {count} lines that match {pattern!r}, not one")
-    return deck
+    try:
+        return ngspice.edited(deck, edits)
+    except ngspice.SimulationError as error:
+        raise ReductionCheckError(str(error)) from None
 
 
 def run(jobs, workers):

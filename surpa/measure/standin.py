@@ -77,11 +77,10 @@ def header(kit, corner):
 def deck_at(bench, cell, netlist, kit, corner, edits=()):
     """The bench deck at CORNER, with the supply set on the deck's own .param line where it has one."""
     params = {"vdd": corner["vdd"]} if re.search(r"^\.param\b.*\bvdd=", Path(bench).read_text(), re.M | re.I) else None
-    deck = ngspice.bench_deck(bench, cell, netlist, None, params)
-    for pattern, replacement in edits:
-        deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
-        if count != 1:
-            raise StandInError(f"{bench} has {count} lines that match {pattern!r}, not one")
+    try:
+        deck = ngspice.edited(ngspice.bench_deck(bench, cell, netlist, None, params), edits)
+    except ngspice.SimulationError as error:
+        raise StandInError(f"{bench}: {error}") from None
     title, rest = deck.split("\n", 1)
     return f"{title}\n{header(kit, corner)}{rest}"
 

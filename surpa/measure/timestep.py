@@ -234,11 +234,10 @@ def cases(kit_name, checks_only=False):
 
 def edited(text, edits):
     """TEXT with each (pattern, replacement) applied; raise unless every pattern matches exactly one line."""
-    for pattern, replacement in edits:
-        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
-        if count != 1:
-            raise TimeStepError(f"the deck edit '{pattern}' matches {count} lines, not one")
-    return text
+    try:
+        return ngspice.edited(text, edits)
+    except ngspice.SimulationError as error:
+        raise TimeStepError(str(error)) from None
 
 
 def case_deck(bench, case, extracted, kit_name, params):

@@ -111,6 +111,15 @@ def bench_deck(bench, cell, netlist, kit_name, params=None, temp=27, process="tt
     return "\n".join([lines[0], header.rstrip("\n")] + lines[1:]) + "\n"
 
 
+def edited(text, edits):
+    """TEXT with each (pattern, replacement) applied; raise unless every pattern matches exactly one line."""
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError(f"the deck edit '{pattern}' matches {count} lines, not one")
+    return text
+
+
 def run(deck, folder):
     """Run DECK with one thread in FOLDER and return ngspice's output; raise if it fails."""
     if shutil.which("ngspice") is None:
