@@ -614,6 +614,7 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 2 cores (`taskset -c 0,1`) | 45 min 2 s | f001b3c |
 | 2 cores (`taskset -c 0,1`) | 60 min 10 s | 617838b |
 | 2 cores (`taskset -c 0,1`) | 37 min 27 s | f3f4e52 |
+| 2 cores (`taskset -c 0,1`), nothing else running | 33 min 44 s | 230eef6 |
 
 At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. Commits f42f9a8 and f001b3c add both SG13G2 configurations on the own extractor's netlists, the primitive libraries and the offset, noise, kickback and icmr benches. In its two-core run the SG13G2 comparator's spec group takes 25 min 45 s and its faults 7 min 54 s, against 3 min 1 s and 1 min 19 s on SKY130, because the own extractor's wire resistors make every SG13G2 bench several times slower than Magic's capacitance-only netlists. The offset bisection runs with KLU, which makes it 2 to 3 times faster on netlists with wire resistance and gives the same trip points. The noise benches take 54 s on SKY130 and 5 min 42 s on SG13G2 on eight cores (`signoff sim ... noise --corner tt` at commit f42f9a8).
 
