@@ -49,7 +49,7 @@ Findings of the first review
      - medium
      - A noise sweep off the trip point leaves one useful point, and a converged erf fit can be far off.
      - The sweep is centred by bisection, and the fit needs three points between P = 0.05 and 0.95 and a standard error under 10%.
-     - ``benches/noise.py`` centres its nine points on the trip point that the offset deck bisects on the same netlist, and ``surpa.measure.erf_fit`` refuses a fit that does not converge, has fewer than three points between P = 0.05 and 0.95 or a standard error of sigma of 10% or more. ``tests/test_erf_fit.py`` holds synthetic counts of known sigma, the one-point sweep and garbled counts. At commit df17822 the SKY130 fit uses 5 of the 9 points, with a standard error of 3.9% of sigma (``signoff run signoff/strongarm_sky130.toml --only spec``). The SG13G2 fit of the run at commit d7b3421 uses 7, with 3.9% (``doc/datasheet_strongarm_sg13g2.md``).
+     - ``benches/noise.py`` centres its nine points on the trip point that the offset deck bisects on the same netlist, and ``surpa.measure.erf_fit`` refuses a fit that does not converge, has fewer than three points between P = 0.05 and 0.95 or a standard error of sigma of 10% or more. ``tests/test_erf_fit.py`` holds synthetic counts of known sigma, the one-point sweep and garbled counts. At commit df17822 the SKY130 fit uses 5 of the 9 points, with a standard error of 3.9% of sigma (``signoff run signoff/strongarm_sky130.toml --only spec``). The SG13G2 fit uses 7, with 3.9% (``signoff run signoff/strongarm_sg13g2.toml`` at commit d7b3421).
    * - DR-8
      - high
      - The SKY130 mismatch model scales with each instance's size, so a plain A_VT fit underestimates small devices.
@@ -64,7 +64,7 @@ Findings of the first review
      - medium
      - Small sizes meet delay at 1.8 V and miss it at 1.62 V, at ss and -40 °C.
      - Stretch rows check delay and decisions at 0.9 VDD at ss_cold, ss_hot and ff_hot.
-     - The stretch rows delay_low_supply and decision_low_supply run in every sign-off. On SKY130 both miss at ss_cold at commit df17822. Two of the six delay runs give no value, because the winner does not cross 50% within the evaluation, and the decision row counts 4 wrong decisions (``signoff run signoff/strongarm_sky130.toml --only spec``). Both stand in ``signoff/pending`` as out of reach, with three attempts. On SG13G2 both are met in the run of ``doc/datasheet_strongarm_sg13g2.md`` (``signoff run`` at commit d7b3421, on the own extractor's netlist before its reduction).
+     - The stretch rows delay_low_supply and decision_low_supply run in every sign-off. On SKY130 both miss at ss_cold at commit df17822. Two of the six delay runs give no value, because the winner does not cross 50% within the evaluation, and the decision row counts 4 wrong decisions (``signoff run signoff/strongarm_sky130.toml --only spec``). Both stand in ``signoff/pending`` as out of reach, with three attempts. On SG13G2 both are met (``signoff run signoff/strongarm_sg13g2.toml`` at commit d7b3421, on the own extractor's netlist before its reduction).
    * - DR-11
      - medium
      - Model loading and the noise bench's single process would take CI past 60 minutes on two cores.

@@ -704,7 +704,8 @@ def page(kit_name, vdd, heading, run, extraction, ports, judged, areas, fault_te
              "While the clock is low the latch is reset, and a rising clock starts a decision.", "",
              provenance_text(run, extraction), "", "## Ports", "",
              markdown_table(["Port", "Direction", "Description"], ports), "", "## Specification", "",
-             "Each row must hold at every corner that it names, on the extracted netlist. The worst figure is the "
+             "Each row must hold at every corner that it names, on the extracted netlist, with each input driven "
+             "directly by a voltage source and 10 fF on each output. The worst figure is the "
              "value nearest the limit (the greatest where the row has none), and the margin is its distance to the "
              "limit, positive inside it. Stretch rows gate nothing.", ""]
     rows = [[row.name, row.about, row.limit, figure_text(row.worst), row.unit, row.where or "",

@@ -63,6 +63,8 @@ signoff sim signoff/strongarm_sky130.toml energy --corner tt --schematic
 | outp, outn | out | buffered decision; outp rises when inp > inn |
 | vdd, vss | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 
+Every figure of the comparator holds with each input driven directly by a voltage source and 10 fF on each output, as in the benches, or with the attenuator ahead of it. A resistance in series with the inputs turns the clock's kick on the input nets into an offset, because the two input nets couple unequally to the tail node. On SKY130, with 1 kOhm in series with each input, decisions at ±1 mV fail at Vicm of 0.75 VDD and above at ff_hot and sf, and at 0.8 VDD at ff_cold.
+
 The layout is two mirror halves about a vertical axis. The clocked tail sits at the bottom, above it the input pair in its own p+ guard ring, then the nMOS latch with the output inverters' nMOS at the ends, and at the top, in an n-well under an n+ tap strip, the pMOS latch, the reset switches and the inverters' pMOS. One p+ ring closes the block. The clock runs up the axis on Metal3, and p and q run on Metal3 trunks at the sides.
 
 A mirror pair of nets that must cross the axis (the input pair's drains p and q, and each latch's xp and xq) runs on a near and a far Metal2 track that swap at two crossovers placed as mirror images, one bridged on Metal3 by each net. Grounded Metal2 shields run on both sides of every such pair of tracks, so that no other net sees the two nets in their two roles. Every drain strap and gate stack reaches the far track, so both nets carry equal metal.
@@ -225,7 +227,7 @@ The comparator's sizes are in `designs/strongarm_sg13g2.toml`, from the area sea
 | transmission-gate on-resistance (stretch) | none | 5.12 kOhm at tt, 24.5 kOhm at ss_cold, 2.21 kOhm at ff_hot | worst over 0 to VDD |
 | pair offset sigma over 40 samples (stretch) | none | 6.11 mV | tt |
 
-The comparator's figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on the own extractor's reduced netlist. The mirror nets' capacitance comes from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit df17822. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
+The comparator's figures come from `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on the own extractor's reduced netlist. The mirror nets' capacitance comes from `python -m surpa.measure.symmetry` on the own netlist and on Magic's (`signoff extract -D own_extraction=`) at commit df17822. The primitives' figures come from `.ci/run` on a clean clone at commit f001b3c. The fault latch_nmos_long is not caught on SG13G2 either (1.39 ns at ss_hot against the 1.5 ns limit, `signoff run --only faults` at commit 6728b5b), which `signoff/pending` lists.
 
 ## The attenuator
 
@@ -249,7 +251,7 @@ Any resistance between the vcm pin and a ladder's t0 adds to its lowest unit and
 
 ### Figures
 
-Each figure is the worst of the four steps: the step error of largest magnitude against 0, -6.02, -12.04 and -18.06 dB, and the least -3 dB bandwidth into 1 pF on each output, with the input common mode and vcm at VDD/2.
+Each figure is the worst of the four steps: the step error of largest magnitude against 0, -6.02, -12.04 and -18.06 dB, and the least -3 dB bandwidth into 1 pF on each output, with the input common mode and vcm at VDD/2. The figures are of the layout with no mismatch. With resistor mismatch the SKY130 step error misses ±0.1 dB.
 
 | Corner | SKY130 step error | SKY130 bandwidth | SG13G2 step error | SG13G2 bandwidth |
 | --- | --- | --- | --- | --- |
@@ -332,7 +334,7 @@ The fault input_w_halved leaves two of M1's four fingers as dummies, and both co
 
 The noise fit's sigma has a standard error of 0.019 mV on SKY130 and 0.021 mV on SG13G2, with 5 and 7 of the 9 sweep points between P = 0.05 and 0.95. On SKY130, at the bench's bias, the kit's `.noise` and the 4 k T gamma gm sources agree within 2.5%, and the reset switches' sampled noise on node p reads 0.990 times kT/C. `make checks` also holds that reset noise within 8% of kT/C on its own (`tests/test_noise.py`).
 
-The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822. The SG13G2 figures come from the run of `doc/datasheet_strongarm_sg13g2.md`, `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on SURPA's own extractor's reduced netlist. The SKY130 noise details come from the noise bench's log of the same SKY130 run, and the SG13G2 standard error and point count from the datasheet.
+The SKY130 figures come from `signoff run signoff/strongarm_sky130.toml --only spec` at commit df17822. The SG13G2 figures come from `signoff run signoff/strongarm_sg13g2.toml` at commit f3f4e52, on SURPA's own extractor's reduced netlist. The SKY130 noise details come from the noise bench's log of the same SKY130 run, and the SG13G2 standard error and point count from the noise bench's log of the same SG13G2 run.
 
 ## Benches
 
