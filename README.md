@@ -618,6 +618,7 @@ The whole `.ci/run` was timed on a clean clone with an empty HOME, with `/usr/bi
 | 2 cores (`taskset -c 0,1`) | 37 min 27 s | f3f4e52 |
 | 2 cores (`taskset -c 0,1`), nothing else running | 33 min 44 s | 230eef6 |
 | 2 cores (`taskset -c 0,1`), nothing else running | 74 min 2 s | e399712 |
+| 2 cores (`taskset -c 0,1`), nothing else running | 79 min 35 s | 8f14412 |
 
 At commit 7039c1b the time-step tests take the largest share on two cores (3 min 24 s), because their 2 ps reference runs include three trip-point bisections, two of them with wire resistance. Commits f42f9a8 and f001b3c add both SG13G2 configurations on the own extractor's netlists, the primitive libraries and the offset, noise, kickback and icmr benches. In its two-core run the SG13G2 comparator's spec group takes 25 min 45 s and its faults 7 min 54 s, against 3 min 1 s and 1 min 19 s on SKY130, because the own extractor's wire resistors make every SG13G2 bench several times slower than Magic's capacitance-only netlists. The offset bisection runs with KLU, which makes it 2 to 3 times faster on netlists with wire resistance and gives the same trip points. The noise benches take 54 s on SKY130 and 5 min 42 s on SG13G2 on eight cores (`signoff sim ... noise --corner tt` at commit f42f9a8).
 
@@ -625,4 +626,4 @@ Commit 617838b adds the attenuator, its benches and the views. In its two-core r
 
 From commit 3cb102e the SG13G2 cells are signed off on the own extractor's reduced network, and the attenuator's decision row runs at tt, ss_cold and ff_hot again. In the two-core run at commit f3f4e52 the unit tests took 2 min 54 s, the `pytest -m extracted` step of `make checks` 10 min 5 s, the SKY130 comparator's spec group 6 min 49 s and its faults 1 min 26 s, and the SG13G2 comparator's spec group 10 min 0 s and its faults 3 min 37 s, with other jobs on the other six cores. The whole run took 37 min 27 s.
 
-Commit e399712 changes only documents and one sentence of the datasheet generator against 230eef6, yet its two-core run took 74 min 2 s, with nothing else running. Each step took about twice as long as in the run at f3f4e52: the unit tests 5 min 11 s, the `pytest -m extracted` step 20 min 37 s, the SKY130 comparator's spec group 12 min 36 s and faults 2 min 36 s, and the SG13G2 comparator's spec group 20 min 32 s and faults 7 min 13 s. The code under test is the same, so the machine ran slower during that run. The 40-minute budget is not shown to hold on this machine until a two-core run on it again takes 40 minutes or less.
+Commit e399712 changes only documents and one sentence of the datasheet generator against 230eef6, yet its two-core run took 74 min 2 s, with nothing else running. Each step took about twice as long as in the run at f3f4e52: the unit tests 5 min 11 s, the `pytest -m extracted` step 20 min 37 s, the SKY130 comparator's spec group 12 min 36 s and faults 2 min 36 s, and the SG13G2 comparator's spec group 20 min 32 s and faults 7 min 13 s. The code under test is the same, so the machine ran slower during that run. Commit 8f14412 adds the datasheets of that run and its time, and its two-core run took 79 min 35 s, with the unit tests at 6 min 43 s and the `pytest -m extracted` step at 20 min 53 s. Both runs are over the 60-minute budget, and `signoff/pending` lists the miss as surpa:ci_two_core_time until a two-core run on this machine again takes 40 minutes or less.
